@@ -1,0 +1,69 @@
+washold switch driver
+
+* SUPPLY AND CLOCK
+Vdd VDD 0 {vdd}
+* The run starts in track, so the operating point sees the switch nodes tied to WIN.
+Vsample SRC 0 pwl(0 {vdd} 200n {vdd} 202n 0 1.5u 0 1.502u {vdd})
+Rsample SRC SAMPLE 1k
+
+Xdrv VDD 0 SAMPLE P1 P1B P2 P2B P3 P3B drv
+
+* SWITCH LOAD
+Vwin WSRC 0 {vdd/2}
+Rwin WSRC WIN 10k
+Xsw VDD 0 WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B sw3
+
+.control
+set num_threads=1
+* gmin is 1e-18 S because drv_ua is a leakage figure.
+option method=gear gmin=1e-18 reltol=1e-4
+save v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p3) v(p3b) i(vdd)
+tran 0.05n 30u 0 0.2n
+
+* NORMALISED PHASES
+let s3 = v(p3) / v(vdd)
+let s3b = v(p3b) / v(vdd)
+let s2 = v(p2) / v(vdd)
+let s2b = v(p2b) / v(vdd)
+let s1 = v(p1) / v(vdd)
+let s1b = v(p1b) / v(vdd)
+
+* OPENING CROSSINGS
+meas tran tp3 when s3=0.5 fall=1
+meas tran tp3b when s3b=0.5 rise=1
+meas tran tp2 when s2=0.5 fall=1
+meas tran tp2b when s2b=0.5 rise=1
+meas tran tp1 when s1=0.5 fall=1
+meas tran tp1b when s1b=0.5 rise=1
+
+* OPENING EDGES
+meas tran e3 trig s3 val=0.9 fall=1 targ s3 val=0.1 fall=1
+meas tran e3b trig s3b val=0.1 rise=1 targ s3b val=0.9 rise=1
+meas tran e2 trig s2 val=0.9 fall=1 targ s2 val=0.1 fall=1
+meas tran e2b trig s2b val=0.1 rise=1 targ s2b val=0.9 rise=1
+meas tran e1 trig s1 val=0.9 fall=1 targ s1 val=0.1 fall=1
+meas tran e1b trig s1b val=0.1 rise=1 targ s1b val=0.9 rise=1
+
+* CLOSING EDGE OF STAGE 1
+meas tran c1 trig s1 val=0.1 rise=1 targ s1 val=0.9 rise=1
+meas tran c1b trig s1b val=0.9 fall=1 targ s1b val=0.1 fall=1
+
+* STATIC CURRENT
+meas tran ilow avg i(vdd) from=1u to=1.45u
+meas tran ihigh avg i(vdd) from=29u to=30u
+
+* FIGURES
+let td = min(tp2 - tp3, tp1 - tp2) * 1e9
+let skew = max(max(abs(tp3 - tp3b), abs(tp2 - tp2b)), abs(tp1 - tp1b)) * 1e9
+let open_edge = max(max(max(e3, e3b), max(e2, e2b)), max(e1, e1b)) * 1e9
+let open_edge_min = min(min(min(e3, e3b), min(e2, e2b)), min(e1, e1b)) * 1e9
+let close1 = c1 * 1e6
+let idrv = max(abs(ihigh), abs(ilow)) * 1e6
+echo "td_ns = $&td"
+echo "skew_ns = $&skew"
+echo "open_edge_ns = $&open_edge"
+echo "open_edge_min_ns = $&open_edge_min"
+echo "close1_us = $&close1"
+echo "drv_ua = $&idrv"
+.endc
+.end

@@ -1,0 +1,74 @@
+.subckt drvinv VDD VSS A Y
+XMP Y A VDD VDD sg13_hv_pmos w=1u l=0.45u      ; twice the NMOS, threshold near VDD/2
+XMN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCY Y VSS cparasitic c=2f
+.ends drvinv
+
+.subckt drvdelay VDD VSS A Y
+XI1 VDD VSS A RIN drvinv
+XR1 RIN RM VSS rppd w=0.5u l=55u            ; 2 x 110 squares, 58 kOhm
+XR2 RM RC VSS rppd w=0.5u l=55u
+XC RC VSS cap_cmim w=18u l=18u              ; 0.5 pF, t_d = 20 ns at tt
+XI2 VDD VSS RC RS drvinv
+XI3 VDD VSS RS RSB drvinv                   ; sharpens the RC edge
+XI4 VDD VSS RSB Y drvinv
+XCRIN RIN VSS cparasitic c=3f
+XCRM RM VSS cparasitic c=3f
+XCRC RC VSS cparasitic c=3f
+.ends drvdelay
+
+* The always-on transmission gate in the PB path matches the inverter in the P path,
+* so both outputs see one inversion after the split and P and PB cross together.
+.subckt drvphase VDD VSS D P PB
+XIA VDD VSS D A drvinv
+XTN D VDD B VSS sg13_hv_nmos w=1u l=0.45u      ; low enough resistance for the output gates
+XTP D VSS B VDD sg13_hv_pmos w=2.5u l=0.45u
+XMPP P A VDD VDD sg13_hv_pmos w=0.87u l=0.6u   ; 1.6 ns edges into XCP, PMOS matched to the NMOS
+XMPN P A VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XMBP PB B VDD VDD sg13_hv_pmos w=0.87u l=0.6u
+XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XCP P VSS cap_cmim w=6u l=6u                ; 55 fF swamps the switch gates, edges do not follow sw3
+XCB PB VSS cap_cmim w=6u l=6u
+XCA A VSS cparasitic c=2f
+XCBW B VSS cparasitic c=2f
+XCPW P VSS cparasitic c=5f                  ; route to the switch
+XCBWW PB VSS cparasitic c=5f
+.ends drvphase
+
+* Stage 1 closes through long starved devices into 0.6 pF, a ramp of about 6 us. The
+* chain then charges slowly enough that the drop across each inner stage stays below
+* 0.3 V when WIN has moved by up to VDD-0.4 V during hold. The opening devices are as
+* fast as those of the other stages.
+.subckt drvphase1 VDD VSS D P PB
+XIAP A D VDD VDD sg13_hv_pmos w=3u l=0.45u      ; three times drvinv, for the starved gate load
+XIAN A D VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+XTN D VDD B VSS sg13_hv_nmos w=2u l=0.45u       ; twice drvphase, for the starved gate load
+XTP D VSS B VDD sg13_hv_pmos w=5u l=0.45u
+XMPP P A VDD VDD sg13_hv_pmos w=0.3u l=96u    ; starved, closing ramp
+XMPN P A VSS VSS sg13_hv_nmos w=2.2u l=0.45u   ; opening, 1.7 ns into XCP
+XMBP PB B VDD VDD sg13_hv_pmos w=6.4u l=0.45u  ; opening, matched to XMPN
+XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=255u   ; starved, closing ramp
+XCP P VSS cap_cmim w=20u l=20u              ; 0.6 pF, keeps the starved devices short
+XCB PB VSS cap_cmim w=20u l=20u
+XCA A VSS cparasitic c=2f
+XCBW B VSS cparasitic c=2f
+XCPW P VSS cparasitic c=5f
+XCBWW PB VSS cparasitic c=5f
+.ends drvphase1
+
+.subckt drv VDD VSS SAMPLE P1 P1B P2 P2B P3 P3B
+
+* INPUT BUFFER
+XIN1 VDD VSS SAMPLE SB drvinv
+XIN2 VDD VSS SB D3 drvinv
+XCSAMPLE SAMPLE VSS cparasitic c=5f
+
+* STAGE DELAYS
+XD32 VDD VSS D3 D2 drvdelay
+XD21 VDD VSS D2 D1 drvdelay
+
+* PHASE PAIRS
+XPH3 VDD VSS D3 P3 P3B drvphase
+XPH2 VDD VSS D2 P2 P2B drvphase
+XPH1 VDD VSS D1 P1 P1B drvphase1
+.ends drv

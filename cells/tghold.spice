@@ -1,0 +1,18 @@
+.subckt tghold VDD VSS VIN SAMPLE VOUT
+
+* BIAS AND PHASES
+Xbias VDD VSS NB PB NC PC bias
+Xdrv VDD VSS SAMPLE P1 P1B P2 P2B P3 P3B drv
+
+* Only stage 3's phases drive the reference gate. P1 and P2 are left open, so the driver sees a lighter load than in washold.
+Xwbuf VDD VSS NB PB NC PC VIN WIN WIN wbuf
+Xsw VDD VSS WIN HOLD P3 P3B tgref
+
+* READ PATH
+Xrbuf VDD VSS NB PB NC PC HOLD VOUT VOUT rbuf
+
+* ROUTING LOADS
+XCwin WIN VSS cparasitic c=15f
+XCvout VOUT VSS cparasitic c=10f
+XCnb NB VSS cparasitic c=10f
+.ends tghold

@@ -1,0 +1,55 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by readers who took no part in it and had only the requirements and the plan. The first review worked cases by hand and from one operating point of the kit's devices at 70 C. The second worked cases from the plan's own figures and simulated nothing. Every case below held for the plan as written, and the plan was changed to fix it. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - With NMOS bodies on VSS, the stage 3 drain and its dummy put about 23 fA of sidewall trap-assisted tunnelling on HOLD at 70 C at every corner. That floor alone uses most of the droop limit and misses the 1 s row by a factor of 15 to 23.
+     - high
+     - Stages 2 and 3 sit in isolated tubs tied to N1 and N2, so no diffusion on N1, N2 or HOLD faces a rail. The kit's isolbox stands for the tub junctions in the top cell.
+     - droop and droop_1s_37c rows; leak bench at tt and ff_hot with a 0.2 V and a VDD-0.2 V node
+   * - DR-2
+     - The same floor is shared by the TG reference, so the ratio falls to about 3 at ss_cold and 5 at fs against a limit of 10.
+     - high
+     - as DR-1
+     - tg_ratio row at every corner
+   * - DR-3
+     - The plan had no GIDL line. Stage 1's PMOS pumps N1 with 0.5 pA at tt and 4 pA at ff_hot, and each inner PMOS acts as about 1 pS. HOLD moved about 7 mV in 100 ms at ff_hot with the first sizes.
+     - high
+     - PMOS 0.3/0.9 um in every stage, a larger C0, and sizes set by droop = I1 G2 G3 t^3 / (6 C0^2 CH)
+     - droop row at ff_hot; leak bench figures of stage 1 and the inner stages
+   * - DR-4
+     - Acquisition was budgeted as small-signal settling. Weak-inversion buffers of 100 kHz slew 2 V in about 45 us and settle in 52 us to 70 us.
+     - high
+     - Slewing plus settling is budgeted, with at least 0.15 V/us in both buffers at ss_cold from a small compensation capacitor
+     - settle row at every corner; the acq bench prints the slewing and settling parts
+   * - DR-5
+     - When the input moved during hold and stage 1 closed first, N1 jumped by 1 V to 3 V while N2 and HOLD stayed, forward-biasing the tubs (a vertical bipolar that the junction model does not show).
+     - high
+     - Stages close in the order 3, 2, 1, and the closing edge of stage 1 is slowed to about 1 us
+     - own row inner_drop (func.inner_drop_mv at most 300 mV) at every corner; the func bench at ff_hot and ss_cold steps the input by 3.2 V and 2.6 V both ways
+   * - SR-1
+     - With the plan's ff_hot figures (I1 = 4 pA, G = 1 pS, C0 = 0.25 pF) the ladder gives 4 mV to 5 mV of droop, and 4 pA for 100 ms moves N1 by up to 1.6 V, which forward-biases stage 2's tub junction to N2. The 0.3 V inner-drop row looks only at tracking and misses it.
+     - high
+     - C0 and stage 1 resized with the nonlinear circuit at ff_hot, the area budget relaxed, and a limit on the neighbour difference throughout hold
+     - droop row at ff_hot; own row inner_hold (droop.inner_hold_mv) at every corner
+   * - SR-2
+     - No row made the buffers reach the ends of the stored range. A read buffer that saturates at 2.65 V at ss_cold would pass a pattern of 0.5 V to 2.5 V, and the largest step in the pattern was 2 V against the hazard of VDD-0.4 V.
+     - medium
+     - The func pattern writes 0.2 V, VDD-0.2 V and VDD/2 at every corner, with full-range steps both ways after hold, and compares VOUT with the written input
+     - function and function_tt rows; inner_drop row
+
+Notes that changed nothing:
+
+- The supply split, the switch area, the offset device areas, the pedestal with half-charge dummies, the read buffer's phase margin on 5 pF and the on-resistance at ss_cold were worked and found sound.
+- kT/C on 2 pF is 46 uVrms at 27 C. It is a frozen error of each sample and lies outside the read_noise row by that row's definition.
+- The kit's HV NMOS card has GIDL switched off, so NMOS GIDL is not simulated.
