@@ -13,10 +13,9 @@ LIMIT = 0.05
 # TIGHTER COPY OF THE DECK
 WORK.mkdir(parents=True, exist_ok=True)
 deck = (ROOT / "benches" / "droop.sp").read_text()
-tight = re.sub(r"^\.option gmin=1e-18 abstol=1e-15 chgtol=1e-17$", ".option gmin=1e-18 abstol=1e-16 chgtol=1e-18",
-               deck, flags=re.M)
-tight = re.sub(r"^option method=gear reltol=1e-4$", "option method=gear reltol=1e-5", tight, flags=re.M)
-if "abstol=1e-16 chgtol=1e-18" not in tight or "reltol=1e-5" not in tight:
+tight = re.sub(r"^\.option gmin=1e-18 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear$",
+               ".option gmin=1e-18 abstol=1e-16 chgtol=1e-18 reltol=1e-5 method=gear", deck, flags=re.M)
+if "abstol=1e-16 chgtol=1e-18 reltol=1e-5" not in tight:
     sys.exit("droop.sp no longer carries the tolerance lines this script tightens")
 (WORK / "droop_tight.sp").write_text(tight)
 

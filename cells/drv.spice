@@ -44,10 +44,10 @@ XIAP A D VDD VDD sg13_hv_pmos w=3u l=0.45u      ; three times drvinv, for the st
 XIAN A D VSS VSS sg13_hv_nmos w=1.5u l=0.45u
 XTN D VDD B VSS sg13_hv_nmos w=2u l=0.45u       ; twice drvphase, for the starved gate load
 XTP D VSS B VDD sg13_hv_pmos w=5u l=0.45u
-XMPP P A VDD VDD sg13_hv_pmos w=0.3u l=96u    ; starved, closing ramp
+XMPP P A VDD VDD sg13_hv_pmos w=0.3u l=96u    ; starved, 6.8 us closing ramp at tt
 XMPN P A VSS VSS sg13_hv_nmos w=2.2u l=0.45u   ; opening, 1.7 ns into XCP
 XMBP PB B VDD VDD sg13_hv_pmos w=6.4u l=0.45u  ; opening, matched to XMPN
-XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=255u   ; starved, closing ramp
+XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=255u   ; starved, 6.1 us closing ramp at tt
 XCP P VSS cap_cmim w=20u l=20u              ; 0.6 pF, keeps the starved devices short
 XCB PB VSS cap_cmim w=20u l=20u
 XCA A VSS cparasitic c=2f

@@ -30,19 +30,25 @@ xmna gate_p ab_n gate_n VSS sg13_hv_nmos w=4u l=1u  ; about 0.2 uA, weak inversi
 xmsn ab_n PB VDD VDD sg13_hv_pmos w=4u l=4u         ; one PB unit
 xmsn2 ab_n ab_n stack_n VSS sg13_hv_nmos w=4u l=1u  ; replica of xmna
 xmsn1 stack_n stack_n lim_sn VSS sg13_hv_nmos w=4u l=1u ; a third of xmno, quiescent current about 1 uA
-xmsn0 lim_sn NB VSS VSS sg13_hv_nmos w=4u l=4u     ; a third of xmln
+xmsn0 lim_sn NB VSS VSS sg13_hv_nmos w=4u l=4u     ; a third of xmln, keeps the quiescent current
 xmsp ab_p NB VSS VSS sg13_hv_nmos w=2u l=4u         ; one NB unit
 xmsp2 ab_p ab_p stack_p VDD sg13_hv_pmos w=8u l=1u  ; replica of xmpa
 xmsp1 stack_p stack_p lim_sp VDD sg13_hv_pmos w=12u l=1u ; a third of xmpo
-xmsp0 lim_sp PB VDD VDD sg13_hv_pmos w=8u l=4u     ; a third of xmlp
+xmsp0 lim_sp PB VDD VDD sg13_hv_pmos w=8u l=4u     ; a third of xmlp, keeps the quiescent current
 
 * OUTPUT STAGE
 xmpo OUT gate_p lim_p VDD sg13_hv_pmos w=36u l=1u   ; weak inversion at 1 uA, about 20 uS
 xmno OUT gate_n lim_n VSS sg13_hv_nmos w=12u l=1u   ; weak inversion at 1 uA, about 20 uS
 
 * OUTPUT CURRENT LIMIT
-xmlp lim_p PB VDD VDD sg13_hv_pmos w=24u l=4u       ; 6 PB units
-xmln lim_n NB VSS VSS sg13_hv_nmos w=12u l=4u       ; 6 NB units
+* After a large input move during hold, an unbounded output charges N1 and N2
+* faster than HOLD follows through stage 3, and the inner nodes part by over a
+* volt. Each output device is therefore fed through a mirror of 6 bias units.
+* At the quiescent 1 uA the limiters run in triode at 40 mV to 60 mV. While
+* slewing, about a third of the bound goes into the compensation capacitors, so
+* the switch sees 0.7 uA to 1.3 uA over corners.
+xmlp lim_p PB VDD VDD sg13_hv_pmos w=24u l=4u       ; 6 PB units, sources at most 1.5 uA at tt
+xmln lim_n NB VSS VSS sg13_hv_nmos w=12u l=4u       ; 6 NB units, sinks at most 1.5 uA at tt
 
 * COMPENSATION
 * The capacitors go to the cascode sources, not to the output gates. Miller

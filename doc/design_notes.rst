@@ -10,3 +10,29 @@ Switch
 - **Tub leakage to the substrate was not in the budget.** The kit's deep n-well diode has an area recombination term of about 8 fA/um2 at 70 C, nearly the same at every corner, so the tubs draw about 0.30 pA (N1, 6 x 5 um) and 0.46 pA (N2, 11 x 5.5 um) in the leak bench. Through stage 3 this sets a droop floor that is shared by no TG and limits the ratio at ss_cold and fs. We lengthened stage 3 (NMOS 0.3/3 um, PMOS 0.15/4 um), moved more of C0 to N2, kept the tubs small and shared the HOLD diffusion of each stage 3 device with its dummy. A tub of 12 x 10 um would drop the ratio to 8.5 at ss_cold.
 - **Round-off in the cmim model gave false droop.** The 55 mOhm resistor inside each cap_cmim is an 18 S conductance, so double-precision round-off on a 3 V node appears as several fA on HOLD. Droop moved by 40 % to 60 % when the tolerances were tightened. The droop decks raise that resistor to 1 kOhm with alter (an RC of 2 ns, which left the pedestal unchanged at 0.31 mV), and the leak bench raises it to 1 GOhm for its operating point. Tightening reltol and abstol tenfold then moved the droop by at most 1.7 %.
 - **A longer, narrower stage 3 PMOS (0.15/8 um) was tried and dropped.** It gained little ratio, left 3.8 mV of residual on N2 and raised the inner drop while tracking above 1 V.
+- **A 1 us closing edge on stage 1 let the inner stages drop 1.2 V.** With the final switch (C0 near 1 pF, long stage 3) the func bench at tt gave inner_drop_mv = 1204 when the input had moved from 3.1 V to 0.2 V during hold. A gate ramp limits the current only while it passes the threshold, so the chain charged in a small part of the ramp. The P1 and P1B closing ramps are now about 6.8 us at tt, from starved devices into 0.6 pF, which brings the drop to 209 mV to 225 mV at tt, ss_cold and ff_hot and costs about 5 us of acquisition.
+
+- **The write buffer's unbounded output current raised the inner drop.** With the slow stage 1 edge alone, the original class-AB write buffer still gave inner_drop_mv = 703 at tt. Six PB and six NB units in series with the output devices now bound the current at about 1.5 uA each way, of which 0.7 uA to 1.3 uA reaches the switch while the rest charges the compensation capacitors. Scaled replicas under the class-AB bias diodes keep the two control loops matched, because the limiters alone cut the idle current to about 0.5 uA. The drop is now 209 mV to 225 mV at every corner, at a cost of about 3.5 deg of write-buffer margin. Eight units gave 281 mV at ff_hot and were not kept.
+
+Driver
+------
+
+- **Stacked starved devices stopped ngspice.** Four 85 um devices in series failed with "timestep too small" in the drv and func benches, because the stack's inner nodes float while it is off. One long device each side fixed it.
+- **The stage 1 pair skewed by 0.64 ns.** The long starved gates loaded the inverter of the P path. A three-times inverter and a twice-size transmission gate in drvphase1 brought the skew back to 0.15 ns.
+- **Opening edges came out at 0.5 ns and moved with the switch sizes.** Weak 0.6 um output devices into 55 fF of cmim now set them near 1.7 ns, independent of sw3.
+- **The operating point failed in 2 of 30 mismatch samples at gmin = 1e-18.** The hold-side switch nodes float in hold. Every whole-circuit bench now starts in track, so the operating point has no floating node.
+- **Slow settling looked like static current.** The driver seemed to draw 155 nA because the slow ramp was still moving in the measured window. The windows were moved well after each edge.
+
+Buffers
+-------
+
+- **Miller capacitors on the output gates gave 57 to 60 deg on 5 pF.** The same capacitors moved to the sources of the summing-stage cascodes gave about 80 deg at the same bandwidth.
+- **Tail current steering between the input pairs broke the operating point.** Steering for constant gm made the operating point fail at many levels and corners, and the silent fall-back to a transient operating point gave a false 58 uVrms of noise at ss_cold. The steering was removed. Mid-range now runs at twice the bandwidth, and 1.0 pF to 1.1 pF of compensation keeps the margin.
+- **The bottom mirror set the offset.** Offset sigma was 1.8 mV at 0.2 V with the real bias, mostly from an 8/16 um mirror. The read buffer now uses a 10/20 um mirror with 32/16 um top sources. A 12/24 um mirror gave 1.34 mV but cost about 4 deg of margin.
+- **A stray injection source corrupted the phase margin.** The read buffer's margin first read 10 deg, because the write buffer's current injection stayed on during the read-buffer runs and coupled in through the shared bias rails. Every injection source is now switched off after its own run.
+- **Leakage set the noise bench's DC point near the rail.** With the switch in hold, leakage pulled N1, N2 and HOLD toward 0.2 V at DC. The noise bench holds them at mid-supply through noiseless 1 GOhm and 1 TOhm keepers.
+
+Bias
+----
+
+- **The unit current moves with the corner.** IU is 252 nA at tt, 205 nA at ss_cold and 327 nA at ff_hot (-19 % to +30 %), and sigma is about 11 % over 30 mismatch samples at tt. The buffers' bandwidth and slew follow it, so the corner benches include it.

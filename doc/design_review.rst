@@ -53,3 +53,5 @@ Notes that changed nothing:
 - The supply split, the switch area, the offset device areas, the pedestal with half-charge dummies, the read buffer's phase margin on 5 pF and the on-resistance at ss_cold were worked and found sound.
 - kT/C on 2 pF is 46 uVrms at 27 C. It is a frozen error of each sample and lies outside the read_noise row by that row's definition.
 - The kit's HV NMOS card has GIDL switched off, so NMOS GIDL is not simulated.
+
+The first cut moved away from the reviewed plan in three places, each recorded in the design notes: C0 is 0.75 pF on N1 and 1.25 pF on N2, stage 3 is long and narrow (NMOS 0.3/3 um, PMOS 0.15/4 um), and the closing ramp of stage 1 is about 7 us rather than 1 us. These changes have not yet had a review of their own.
