@@ -13,9 +13,9 @@ LIMIT = 0.05
 # TIGHTER COPY OF THE DECK
 WORK.mkdir(parents=True, exist_ok=True)
 deck = (ROOT / "benches" / "droop.sp").read_text()
-tight = re.sub(r"^\.option gmin=1e-18 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear$",
-               ".option gmin=1e-18 abstol=1e-16 chgtol=1e-18 reltol=1e-5 method=gear", deck, flags=re.M)
-if "abstol=1e-16 chgtol=1e-18 reltol=1e-5" not in tight:
+tight = re.sub(r"^\.option gmin=1e-18 abstol=1e-15 chgtol=1e-17 reltol=1e-5 method=gear$",
+               ".option gmin=1e-18 abstol=1e-16 chgtol=1e-18 reltol=1e-6 method=gear", deck, flags=re.M)
+if "abstol=1e-16 chgtol=1e-18 reltol=1e-6" not in tight:
     sys.exit("droop.sp no longer carries the tolerance lines this script tightens")
 (WORK / "droop_tight.sp").write_text(tight)
 
@@ -40,7 +40,7 @@ for corner in CORNERS:
     tighter = droop(WORK.relative_to(ROOT) / "tight.toml", corner)
     change = abs(tighter - normal) / abs(normal)
     failed |= change >= LIMIT
-    lines.append(f"{corner} 70C: droop_mv {normal:.6g} at reltol 1e-4 and abstol 1e-15, {tighter:.6g} with both ten times tighter; "
+    lines.append(f"{corner} 70C: droop_mv {normal:.6g} at reltol 1e-5 and abstol 1e-15, {tighter:.6g} with both ten times tighter; "
                  f"change {100 * change:.2f} % ({'under' if change < LIMIT else 'over'} 5 %)")
 
 RECORD.parent.mkdir(parents=True, exist_ok=True)

@@ -9,7 +9,11 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
 LEVELS = [("lo", 0.0), ("mid", 0.5), ("hi", 1.0)]
 
 HOLD_AT = 10e-6
-SETTLED = 20e-6
+SETTLED = 30e-6
+RAMP = 20e-6
+
+# nominal capacitance of each washold node, for the net current that its drift stands for
+NODES = [("hold", 2.0e-12), ("n1", 0.75e-12), ("n2", 1.25e-12)]
 
 
 def deck(title, hold_time, with_tg, figure, scale):
@@ -24,7 +28,7 @@ def deck(title, hold_time, with_tg, figure, scale):
         "",
         "* Leakage of fA needs gmin far below the 1e-12 S default, so gmin is 1e-18 S here.",
         "* Options stay on the dot line, because every reset below reloads them from there.",
-        ".option gmin=1e-18 abstol=1e-15 chgtol=1e-17 reltol=1e-4 method=gear",
+        ".option gmin=1e-18 abstol=1e-15 chgtol=1e-17 reltol=1e-5 method=gear",
         ".param stored=0 held=0",
         "",
         "* SUPPLY AND PHASES",
@@ -43,7 +47,7 @@ def deck(title, hold_time, with_tg, figure, scale):
             "",
             f"* {cell.upper()}",
             f"V{kind} s{kind} 0 PWL(0 {{0.2+stored*(vdd-0.4)}} {HOLD_AT + 2e-6:.9g} {{0.2+stored*(vdd-0.4)}}"
-            f" {HOLD_AT + 7e-6:.9g} {{0.2+held*(vdd-0.4)}})",
+            f" {HOLD_AT + 2e-6 + RAMP:.9g} {{0.2+held*(vdd-0.4)}})",
             f"R{kind} s{kind} in{kind} 10k",
             f"X{kind} vdd 0 in{kind} sample out{kind} {cell}",
             f"C{kind} out{kind} 0 5p",
@@ -56,7 +60,7 @@ def deck(title, hold_time, with_tg, figure, scale):
         "set worst_w = 0",
         "set worst_t = 0",
         "set inner = 0",
-    ]
+    ] + [f"set leak_{node} = 0" for node, _ in NODES]
     for stored_name, stored in LEVELS:
         for held_name, held in LEVELS:
             point = f"{stored_name}_{held_name}"
@@ -89,6 +93,17 @@ def deck(title, hold_time, with_tg, figure, scale):
                     "end",
                 ]
             lines += [
+            ]
+            for node, capacitance in NODES:
+                lines += [
+                    f"meas tran {node}a find v(xw.{node}) at={t0:.9g}",
+                    f"meas tran {node}b find v(xw.{node}) at={t1:.9g}",
+                    f"let {node}i = {capacitance:.3g}*abs({node}b-{node}a)/{hold_time:.6g}",
+                    f"if {node}i > $leak_{node}",
+                    f'  set leak_{node} = "$&{node}i"',
+                    "end",
+                ]
+            lines += [
                 "let gap12 = abs(v(xw.n1)-v(xw.n2))",
                 "let gap23 = abs(v(xw.n2)-v(xw.hold))",
                 f"meas tran g12 max gap12 from={HOLD_AT + 1e-6:.9g} to={t1:.9g}",
@@ -110,7 +125,10 @@ def deck(title, hold_time, with_tg, figure, scale):
         f'echo "{figure} = $&{figure}"',
         "let inner_hold_mv = 1000*$inner",
         'echo "inner_hold_mv = $&inner_hold_mv"',
+        "* Net current on each node, from its drift and its nominal capacitance, worst over the grid",
     ]
+    for node, _ in NODES:
+        lines += [f"let leak_{node}_fa = 1e15*$leak_{node}", f'echo "leak_{node}_fa = $&leak_{node}_fa"']
     if with_tg:
         lines += [
             "let tg_mv = 1000*$worst_t",

@@ -36,3 +36,9 @@ Bias
 ----
 
 - **The unit current moves with the corner.** IU is 252 nA at tt, 205 nA at ss_cold and 327 nA at ff_hot (-19 % to +30 %), and sigma is about 11 % over 30 mismatch samples at tt. The buffers' bandwidth and slew follow it, so the corner benches include it.
+
+Benches
+-------
+
+- **The first droop bench ran for over 8 CPU minutes a corner.** All 18 circuits of the grid shared one matrix, which cost 28 times a single circuit for each time point, and ngspice took its maximum step from the 1 us print step. The bench now runs one washold and one tghold a grid point, with alterparam and reset, and sets the maximum step to 1 % of the hold time. Both measured instants are breakpoints. A corner takes about 100 s.
+- **The droop bench stopped with "timestep too small" in 1 of 30 mismatch samples.** It stopped in the write buffer of tghold while it slewed to the hold-phase input. The input now ramps over 20 us, and reltol is 1e-5 with abstol 1e-15, which passed every corner and all 30 samples. The tolerance options sit on the dot line, because a reset drops those set in the control block.

@@ -25,7 +25,36 @@ A write buffer drives a three-stage passive switch onto the hold capacitor, and 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and from one whole run of `signoff run signoff/washold.toml`, whose verdict was SIGNOFF OPEN because the model's row is not built. Worst is the worst over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples at tt where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
+
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.281 mV | ff_hot, 70 C | met |
+| droop, 30 mismatch samples | at most 2 mV | 0.086 mV | tt, 70 C | met |
+| TG reference droop over washold droop | at least 10 | 14.0 | ss_cold, 70 C | met |
+| pedestal on HOLD across the stored range | at most 2 mV | 0.345 mV | ff_hot | met |
+| pedestal, 30 mismatch samples | at most 2 mV | 0.389 mV | tt | met |
+| acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 22.6 us | ss_cold | met |
+| read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.49 mV | tt, 0.2 V | met |
+| supply current | at most 10 uA | 6.98 uA | tt | met |
+| function, written level against read level | at most 5 mV | 0.275 mV | fs (0.268 mV at tt) | met |
+| write-buffer phase margin | at least 45 deg | 60.3 deg | ff_hot | met |
+| read-buffer phase margin | at least 45 deg | 59.4 deg | ff_hot | met |
+| bias start-up after the supply ramp | at most 100 us | 13.6 us | ss_cold, 1 us ramp | met |
+| model against transistors | at most 1 | none | | open, the model is not built |
+| droop after 1 s (stretch) | at most 200 uV | 1680 uV | ff_hot, 37 C | missed, 9 uV to 34 uV at the other corners |
+| read-path noise 0.5 Hz to 1 kHz, .noise estimate (stretch) | at most 30 uVrms | 7.33 uVrms | ff_hot | met |
+
+Rows of our own, in the same run:
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| largest neighbour difference of the inner nodes while tracking | at most 300 mV | 225 mV | ff_hot |
+| largest neighbour difference of the inner nodes through the 100 ms hold | at most 200 mV | 110 mV | ff_hot, 70 C |
+| delay between switch stages on the opening edge | at least 5 ns | 16.5 ns | ff_hot |
+| P to PB crossing skew on the opening edges | at most 1 ns | 0.26 ns | sf |
+
+The open items, with their reasons, are listed in signoff/pending.
 
 ## Using it
 
