@@ -25,7 +25,8 @@ config = config.replace('deck = "benches/droop.sp"', 'deck = "build/tolerance/dr
 
 
 def droop(config_path, corner):
-    run = subprocess.run(["signoff", "sim", str(config_path), "droop", "--corner", corner, "--at", "temp=70"],
+    run = subprocess.run(["signoff", "sim", str(config_path), "droop", "--corner", corner, "--at", "temp=70",
+                          "--samples", "0", "-j", "1"],
                          cwd=ROOT, capture_output=True, text=True)
     found = re.search(r"droop_mv=([-0-9.eE+]+)", run.stdout)
     if run.returncode != 0 or not found:
