@@ -92,8 +92,6 @@ def deck(title, hold_time, with_tg, figure, scale):
                     f'  set worst_{kind} = "$&{kind}d"',
                     "end",
                 ]
-            lines += [
-            ]
             for node, capacitance in NODES:
                 lines += [
                     f"meas tran {node}a find v(xw.{node}) at={t0:.9g}",

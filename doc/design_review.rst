@@ -25,7 +25,7 @@ The plan was reviewed twice before design work, by readers who took no part in i
    * - DR-3
      - The plan had no GIDL line. Stage 1's PMOS pumps N1 with 0.5 pA at tt and 4 pA at ff_hot, and each inner PMOS acts as about 1 pS. HOLD moved about 7 mV in 100 ms at ff_hot with the first sizes.
      - high
-     - PMOS 0.3/0.9 um in every stage, a larger C0, and sizes set by droop = I1 G2 G3 t^3 / (6 C0^2 CH)
+     - Narrow, long PMOS in every stage (0.15 um wide in stages 1 and 3 of the first cut), a larger C0, and sizes set by droop = I1 G2 G3 t^3 / (6 C0^2 CH)
      - droop row at ff_hot; leak bench figures of stage 1 and the inner stages (doc/records/review_runs.txt)
    * - DR-4
      - Acquisition was budgeted as small-signal settling. Weak-inversion buffers of 100 kHz slew 2 V in about 45 us and settle in 52 us to 70 us.
@@ -35,7 +35,7 @@ The plan was reviewed twice before design work, by readers who took no part in i
    * - DR-5
      - When the input moved during hold and stage 1 closed first, N1 jumped by 1 V to 3 V while N2 and HOLD stayed, forward-biasing the tubs (a vertical bipolar that the junction model does not show).
      - high
-     - Stages close in the order 3, 2, 1, and the closing edge of stage 1 is slowed to about 1 us
+     - Stages close in the order 3, 2, 1, the closing edge of stage 1 is slowed (about 7 us in the first cut), and the write buffer's output current is bounded at about 1.5 uA
      - own row inner_drop (func.inner_drop_mv at most 300 mV) at every corner; the func bench at ff_hot and ss_cold steps the input by 3.2 V and 2.6 V both ways (doc/records/review_runs.txt)
    * - SR-1
      - With the plan's ff_hot figures (I1 = 4 pA, G = 1 pS, C0 = 0.25 pF) the ladder gives 4 mV to 5 mV of droop, and 4 pA for 100 ms moves N1 by up to 1.6 V, which forward-biases stage 2's tub junction to N2. The 0.3 V inner-drop row looks only at tracking and misses it.
