@@ -1,15 +1,18 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff decks droop-tol review-runs
+.PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := sw3 tgref
 
 # function bench at the typical corner
 sim:
 	signoff sim signoff/washold.toml func --corner tt
 
-test: pytest signoff
+test: layout pytest signoff
 
-pytest:
+pytest: layout
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the make fails on the first one that fails.
@@ -19,12 +22,23 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
+# Each script draws its cell and writes build/gds/CELL.gds.
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
 decks:
 	$(PYTHON) benches/gen_droop.py
 
 # LONG SWEEPS AND RECORDED RUNS
 droop-tol:
 	$(PYTHON) benches/droop_tolerance.py
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 # Leak bench at 70 C for the budget findings, and the function bench at the two supply extremes,
 # where the input steps by 3.2 V and 2.6 V both ways during hold.

@@ -61,13 +61,11 @@ XG3HP VDD VSS A3HP A3HP B3HP H3HP P1 P1B P2 P2B P3 P3B sw3
 
 * TUBS TO SUBSTRATE, DRAWN SIZES
 VT1L T1L 0 {vlow}
-XT1L T1L T1L VSS isolbox w=6u l=5u
-VT1H T1H 0 {vhigh}
-XT1H T1H T1H VSS isolbox w=6u l=5u
 VT2L T2L 0 {vlow}
-XT2L T2L T2L VSS isolbox w=11u l=5.5u
+XTL T1L T2L VSS sw3tubs
+VT1H T1H 0 {vhigh}
 VT2H T2H 0 {vhigh}
-XT2H T2H T2H VSS isolbox w=11u l=5.5u
+XTH T1H T2H VSS sw3tubs
 
 .control
 set num_threads=1
@@ -75,36 +73,38 @@ option gmin=1e-18 abstol=1e-18 reltol=1e-6 vntol=1e-9
 
 * The capacitors are open at the operating point, but the 55 mOhm in series
 * with each cmim turns round-off into several fA on its node. Raise it for the op.
-alter @r.xs1l.xc01.r1[resistance]=1e9
-alter @r.xs1l.xc02.r1[resistance]=1e9
-alter @r.xs1l.xch.r1[resistance]=1e9
-alter @r.xs1h.xc01.r1[resistance]=1e9
-alter @r.xs1h.xc02.r1[resistance]=1e9
-alter @r.xs1h.xch.r1[resistance]=1e9
-alter @r.xg2lm.xc01.r1[resistance]=1e9
-alter @r.xg2lm.xc02.r1[resistance]=1e9
-alter @r.xg2lm.xch.r1[resistance]=1e9
-alter @r.xg2lp.xc01.r1[resistance]=1e9
-alter @r.xg2lp.xc02.r1[resistance]=1e9
-alter @r.xg2lp.xch.r1[resistance]=1e9
-alter @r.xg2hm.xc01.r1[resistance]=1e9
-alter @r.xg2hm.xc02.r1[resistance]=1e9
-alter @r.xg2hm.xch.r1[resistance]=1e9
-alter @r.xg2hp.xc01.r1[resistance]=1e9
-alter @r.xg2hp.xc02.r1[resistance]=1e9
-alter @r.xg2hp.xch.r1[resistance]=1e9
-alter @r.xg3lm.xc01.r1[resistance]=1e9
-alter @r.xg3lm.xc02.r1[resistance]=1e9
-alter @r.xg3lm.xch.r1[resistance]=1e9
-alter @r.xg3lp.xc01.r1[resistance]=1e9
-alter @r.xg3lp.xc02.r1[resistance]=1e9
-alter @r.xg3lp.xch.r1[resistance]=1e9
-alter @r.xg3hm.xc01.r1[resistance]=1e9
-alter @r.xg3hm.xc02.r1[resistance]=1e9
-alter @r.xg3hm.xch.r1[resistance]=1e9
-alter @r.xg3hp.xc01.r1[resistance]=1e9
-alter @r.xg3hp.xc02.r1[resistance]=1e9
-alter @r.xg3hp.xch.r1[resistance]=1e9
+* The names are those of the extracted switch, whose devices Magic numbers:
+* x2 is C0 on N1, x0 C0 on N2 and x9 CH. A redrawn sw3 can renumber them.
+alter @r.xs1l.x2.r1[resistance]=1e9
+alter @r.xs1l.x0.r1[resistance]=1e9
+alter @r.xs1l.x9.r1[resistance]=1e9
+alter @r.xs1h.x2.r1[resistance]=1e9
+alter @r.xs1h.x0.r1[resistance]=1e9
+alter @r.xs1h.x9.r1[resistance]=1e9
+alter @r.xg2lm.x2.r1[resistance]=1e9
+alter @r.xg2lm.x0.r1[resistance]=1e9
+alter @r.xg2lm.x9.r1[resistance]=1e9
+alter @r.xg2lp.x2.r1[resistance]=1e9
+alter @r.xg2lp.x0.r1[resistance]=1e9
+alter @r.xg2lp.x9.r1[resistance]=1e9
+alter @r.xg2hm.x2.r1[resistance]=1e9
+alter @r.xg2hm.x0.r1[resistance]=1e9
+alter @r.xg2hm.x9.r1[resistance]=1e9
+alter @r.xg2hp.x2.r1[resistance]=1e9
+alter @r.xg2hp.x0.r1[resistance]=1e9
+alter @r.xg2hp.x9.r1[resistance]=1e9
+alter @r.xg3lm.x2.r1[resistance]=1e9
+alter @r.xg3lm.x0.r1[resistance]=1e9
+alter @r.xg3lm.x9.r1[resistance]=1e9
+alter @r.xg3lp.x2.r1[resistance]=1e9
+alter @r.xg3lp.x0.r1[resistance]=1e9
+alter @r.xg3lp.x9.r1[resistance]=1e9
+alter @r.xg3hm.x2.r1[resistance]=1e9
+alter @r.xg3hm.x0.r1[resistance]=1e9
+alter @r.xg3hm.x9.r1[resistance]=1e9
+alter @r.xg3hp.x2.r1[resistance]=1e9
+alter @r.xg3hp.x0.r1[resistance]=1e9
+alter @r.xg3hp.x9.r1[resistance]=1e9
 
 op
 

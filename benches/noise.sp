@@ -21,8 +21,7 @@ vp1b p1b VSS {vdd}
 vp2b p2b VSS {vdd}
 vp3b p3b VSS {vdd}
 xsw VDD VSS win n1 n2 hold p1 p1b p2 p2b p3 p3b sw3
-xtub1 n1 n1 VSS isolbox w=12u l=10u                     ; tub junctions, as placed one level up
-xtub2 n2 n2 VSS isolbox w=12u l=10u
+xtubs n1 n2 VSS sw3tubs                                 ; tub junctions, as placed one level up
 
 * DC KEEPERS
 * Without them the tub and GIDL leakage pulls N1 and N2 to a few hundred mV

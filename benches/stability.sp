@@ -27,8 +27,7 @@ vp1b p1b VSS 0
 vp2b p2b VSS 0
 vp3b p3b VSS 0
 xsw VDD VSS wout n1 n2 hold p1 p1b p2 p2b p3 p3b sw3
-xtub1 n1 n1 VSS isolbox w=12u l=10u                     ; tub junctions, as placed one level up
-xtub2 n2 n2 VSS isolbox w=12u l=10u
+xtubs n1 n2 VSS sw3tubs                                 ; tub junctions, as placed one level up
 
 * READ BUFFER ON 5 PF
 vrin rin_src VSS dc 1.65

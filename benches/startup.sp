@@ -35,13 +35,17 @@ let supply = v(vdd) / v(level)
 meas tran t90 when supply=0.9 cross=1
 meas tran tsettle when error=0.05 cross=last
 
-* A slow ramp can bring the current within 5 % before the supply reaches 90 %.
-let start = (tsettle - t90) * 1e6
+* A slow ramp can bring the current within 5 % before the supply reaches 90 %. start_us
+* counts that as 0, and start_signed_us keeps the sign. A dead bias also settles early, on
+* its leakage, so iu_na must be judged beside both.
+let signed = (tsettle - t90) * 1e6
+let start = signed
 if start < 0
   let start = 0
 end
 let iu = ifinal * 1e9
 echo "start_us = $&start"
+echo "start_signed_us = $&signed"
 echo "iu_na = $&iu"
 .endc
 .end

@@ -34,16 +34,4 @@ XMP3D HOLD P3 HOLD N2 sg13_hv_pmos w=0.15u l=2u ad=0.0285p pd=0.53u as=0.051p ps
 XC01 N1 VSS cap_cmim w=22.31u l=22.31u             ; 0.75 pF
 XC02 N2 VSS cap_cmim w=28.81u l=28.81u             ; 1.25 pF
 XCH HOLD VSS cap_cmim w=36.46u l=36.46u            ; 2.0 pF with the edge term
-
-* WIRE LOADS
-XCW WIN VSS cparasitic c=5f
-XC1 N1 VSS cparasitic c=3f
-XC2 N2 VSS cparasitic c=3f
-XCHW HOLD VSS cparasitic c=5f                      ; route to the read buffer
-XCP1 P1 VSS cparasitic c=2f
-XCP1B P1B VSS cparasitic c=2f
-XCP2 P2 VSS cparasitic c=2f
-XCP2B P2B VSS cparasitic c=2f
-XCP3 P3 VSS cparasitic c=2f
-XCP3B P3B VSS cparasitic c=2f
 .ends sw3

@@ -10,9 +10,4 @@ XMPD HOLD P3 HOLD VDD sg13_hv_pmos w=0.15u l=2u ad=0.0285p pd=0.53u as=0.051p ps
 * HOLD CAPACITOR, CH PLUS BOTH C0 OF SW3
 XCH HOLD VSS cap_cmim w=51.59u l=51.59u            ; 4.0 pF
 
-* WIRE LOADS
-XCW WIN VSS cparasitic c=5f
-XCHW HOLD VSS cparasitic c=5f
-XCP3 P3 VSS cparasitic c=2f
-XCP3B P3B VSS cparasitic c=2f
 .ends tgref

@@ -9,8 +9,7 @@ Xwbuf VDD VSS NB PB NC PC VIN WIN WIN wbuf
 Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B sw3
 
 * Tub junctions to the substrate, sized as the tubs are drawn. Magic extracts none, so they live here.
-Xtub1 N1 N1 VSS isolbox w=6u l=5u
-Xtub2 N2 N2 VSS isolbox w=11u l=5.5u
+Xtubs N1 N2 VSS sw3tubs
 
 * READ PATH
 Xrbuf VDD VSS NB PB NC PC HOLD VOUT VOUT rbuf

@@ -14,6 +14,10 @@ Switch
 
 - **The write buffer's unbounded output current raised the inner drop.** With the slow stage 1 edge alone, the original class-AB write buffer still gave inner_drop_mv = 703 at tt. Six PB and six NB units in series with the output devices now bound the current at about 1.5 uA each way, of which 0.7 uA to 1.3 uA reaches the switch while the rest charges the compensation capacitors. Scaled replicas under the class-AB bias diodes keep the two control loops matched, because the limiters alone cut the idle current to about 0.5 uA. The drop is now 209 mV to 225 mV at every corner, at a cost of about 3.5 deg of write-buffer margin. Eight units gave 281 mV at ff_hot and were not kept.
 
+- **The inner nodes part by 200 mV after about 200 ms at 70 C.** In a 400 ms washold-only droop deck at ff_hot, stage 1 pumps N1 at a stored 0.2 V while the N2 tub pulls N2 down. They part by 201.7 mV at 200 ms with the drawn tubs, while N2 stays above 0.12 V. We rate the hold at 150 ms at 70 C, and the longhold bench gives 160.7 mV there at ff_hot.
+- **A short track pulse writes part of the step.** Stages 3 and 2 close within 40 ns, but stage 1 takes about 7 us. A 2 us pulse in the func bench moved the output by 0.25 mV at ss_cold and by 139 mV of a 3.2 V step at ff_hot, where stage 1 begins to conduct early on its ramp. A full-range step needs at most 20.0 us (ss_cold), so the minimum track time is 30 us, which the func bench checks with a 30 us pulse.
+- **The TG ratio level by level stays under 10.** At VDD-0.2 V the TG droops only 3.1 (ff_hot) to 7.0 (ss_cold) times more than washold after 100 ms at 70 C, because the floor of washold there is the N2 tub current through stage 3. The ratio is above 16 at every corner at 10 ms. The stretch row tg_ratio_level is open after this one attempt.
+
 Driver
 ------
 
@@ -37,8 +41,19 @@ Bias
 
 - **The unit current moves with the corner.** IU is 252 nA at tt, 205 nA at ss_cold and 327 nA at ff_hot (-19 % to +30 %), and sigma is about 11 % over 30 mismatch samples at tt. The buffers' bandwidth and slew follow it, so the corner benches include it.
 
+- **A dead bias could pass the start-up row.** The start-up figure divides the current by its own final value, so a bias left in its zero state can settle early on its leakage. With the start-up device removed, the final current read 0.00013 nA to 0.027 nA (startup bench, tt and ff_hot). The bias_current row now asks for 150 nA to 450 nA at both ramps, and the bench prints the signed start time.
+
 Benches
 -------
 
 - **The first droop bench ran for over 8 CPU minutes a corner.** All 18 circuits of the grid shared one matrix, which cost 28 times a single circuit for each time point, and ngspice took its maximum step from the 1 us print step. The bench now runs one washold and one tghold a grid point, with alterparam and reset, and sets the maximum step to 1 % of the hold time. Both measured instants are breakpoints. A corner takes about 100 s.
 - **The droop bench stopped with "timestep too small" in 1 of 30 mismatch samples.** It stopped in the write buffer of tghold while it slewed to the hold-phase input. The input now ramps over 20 us, and reltol is 1e-5 with abstol 1e-15, which passed every corner and all 30 samples. The tolerance options sit on the dot line, because a reset drops those set in the control block.
+- **The droop window opened after the input ramp.** The first sample was taken at 40 us, so any step coupled from WIN during the ramp from 12 us to 32 us was not counted. The window now opens 1 us after the hold edge, and the step is printed on its own (3.7 uV to 8.9 uV on the schematic, droop bench at 70 C).
+- **Droop from two meas results resolved only 1 uV.** A meas result keeps 7 digits, which on a 3 V node is 1 uV, so the first tolerance record read 0.00 %. Each drift is now taken on the node less its first vector value, and the record reads 0.129 % at tt and 0.0128 % at ff_hot.
+- **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
+
+Layout
+------
+
+- **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
+- **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.

@@ -54,4 +54,48 @@ Notes that changed nothing:
 - kT/C on 2 pF is 46 uVrms at 27 C. It is a frozen error of each sample and lies outside the read_noise row by that row's definition.
 - The kit's HV NMOS card has GIDL switched off, so NMOS GIDL is not simulated.
 
-The first cut moved away from the reviewed plan in three places, each recorded in the design notes: C0 is 0.75 pF on N1 and 1.25 pF on N2, stage 3 is long and narrow (NMOS 0.3/3 um, PMOS 0.15/4 um), and the closing ramp of stage 1 is about 7 us rather than 1 us. These changes have not yet had a review of their own.
+The first cut moved away from the reviewed plan in three places, each recorded in the design notes: C0 is 0.75 pF on N1 and 1.25 pF on N2, stage 3 is long and narrow (NMOS 0.3/3 um, PMOS 0.15/4 um), and the closing ramp of stage 1 is about 7 us rather than 1 us. 
+Review of the first cut
+-----------------------
+
+The first cut was read by one reviewer who had no part in it, with the specification, every cell, bench and design note, and one run of the droop bench at ss_cold and 70 C with the TG reference's droop printed at each grid point. A second reading of the benches found two measurement faults, each checked with a short ngspice deck. No limit was eased. The figures in the last column are from the schematic, signoff sim with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-1
+     - The droop window opened at 40 us, after the hold-phase input had ramped (12 us to 32 us), so any step that WIN couples onto HOLD was never counted. At ff_hot about 1.1 fF of WIN-to-HOLD coupling would use the margin left above the droop.
+     - high
+     - The window opens 1 us after the hold edge, before the input moves, and lasts 100 ms from there. The step across the input ramp is printed for washold and the TG.
+     - droop row; droop.feedthrough_mv and droop.tg_feedthrough_mv (3.7 uV to 8.9 uV on the schematic); tests/test_droop_measure.py
+   * - RV-2
+     - tg_ratio divides the TG's worst droop (at 0.2 V) by washold's worst (at VDD-0.2 V). Level by level the TG droops only 3.8 to 5.8 times more at 2.8 V at ss_cold.
+     - high
+     - The locked tg_ratio keeps its definition. The droop bench prints the smallest ratio over the stored levels at 10 ms, 30 ms and 100 ms, and our own stretch row tg_ratio_level asks for at least 10. README states the ratio level by level.
+     - tg_ratio_level, open at 3.1 (ff_hot) to 7.0 (ss_cold)
+   * - RV-3
+     - A SAMPLE pulse of 1 us to 2 us closes stages 3 and 2 while the slow ramp has not closed stage 1, so HOLD shares charge with N1 and N2 and the new input is lost.
+     - medium
+     - A minimum track time of 30 us in the ports table, and a short-pulse case in the function bench
+     - func.track_min_us, func.short_moved_mv; own row track_min
+   * - RV-4
+     - inner_hold was judged at 100 ms only. At ff_hot N1 and N2 part by 200 mV after about 0.2 s.
+     - medium
+     - The longest hold is 150 ms at 70 C, and inner_hold is judged over that hold
+     - longhold bench; inner_hold row (160.7 mV at ff_hot)
+   * - RV-5
+     - A control-mode meas keeps 7 significant digits, so a droop taken as the difference of two meas results on a 3 V node resolved 1 uV, and the tolerance record read 0.00 %.
+     - medium
+     - Each drift is taken on the node less its first vector value and printed with 4 significant digits
+     - make droop-tol (doc/records/droop_tolerance.txt); tests/test_droop_measure.py
+   * - RV-6
+     - bias_startup divides the bias current by its own final value, so a bias that stays in its zero state reads 0 us and passes.
+     - medium
+     - Our own row bias_current on the final unit current at both ramps, and the signed start time printed beside start_us
+     - bias_current row; a run with the start-up device removed read 0.027 nA or less

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def test_droop_decks_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "benches/gen_droop.py"), str(tmp_path)], check=True)
-    for name in ("droop.sp", "droop1s.sp"):
+    for name in ("droop.sp", "droop1s.sp", "longhold.sp"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
 
 
