@@ -51,9 +51,28 @@ Benches
 - **The droop window opened after the input ramp.** The first sample was taken at 40 us, so any step coupled from WIN during the ramp from 12 us to 32 us was not counted. The window now opens 1 us after the hold edge, and the step is printed on its own (3.7 uV to 8.9 uV on the schematic, droop bench at 70 C).
 - **Droop from two meas results resolved only 1 uV.** A meas result keeps 7 digits, which on a 3 V node is 1 uV, so the first tolerance record read 0.00 %. Each drift is now taken on the node less its first vector value, and the record reads 0.129 % at tt and 0.0128 % at ff_hot.
 - **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
+- **The 1 s row at ff_hot and 37 C no longer reproduces its first figure.** The first cut read 1680 uV there, and the whole run with the drawn switch reads 31.0 uV (droop1s bench, 8.8 uV to 31.0 uV over the corners). Between the two runs the bench moved to drifts taken from the vectors with its window opening 1 us after the hold edge, the tubs shrank and sw3 became extracted. We have not traced which of these accounts for the change, so the row is taken as met on this run only.
 
 Layout
 ------
 
+- **The kit's deep n-well procedure drew a tub larger than its isolbox.** Its 1.55 um ring straddles the nBuLay edge, 0.805 um outside and 0.745 um inside, so the N2 tub would carry 11.59 x 3.03 um of nBuLay but 13.2 x 4.64 um of NWell. The NWell outside the nBuLay is junction that an isolbox sized to the nBuLay leaves out. The script now draws each tub as an nBuLay rectangle with its NWell ring flush inside, 0.62 um wide on three sides (nmosi.d) and widened at the top for the PMOS row and the ring tap. The isolated p-well actives sit 1.24 um inside the nBuLay (nmosi.b), which also keeps 0.62 um to the ring (NW.d1).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - size
+       - N1 tub (stage 2, stage 1 dummies)
+       - N2 tub (stage 3, stage 2 dummies)
+     * - height
+       - 1.24 + 0.60 + 0.62 + 0.62 + 0.30 + 0.62 = 4.00 um
+       - 1.24 + 0.30 + 0.62 + 0.62 + 0.30 + 0.62 = 3.70 um
+     * - width
+       - 1.24 + 0.44 (tap) + 0.26 + 1.13 + 0.30 + 1.13 + 1.24 = 5.74 um
+       - 1.24 + 0.70 (tap) + 0.21 + 7.95 (one NMOS diffusion) + 1.24 = 11.34 um
+
+  The tubs fell from 6 x 5 um and 11 x 5.5 um to 5.74 x 4.00 um and 11.34 x 3.70 um, and cells/sw3tubs.spice holds these sizes once. tg_ratio on the schematic moved from 16.76 to 16.48 at ss_cold and from 18.78 to 18.29 at fs (droop bench, 70 C), so the design was kept.
+- **Magic gave a stage 3 dummy a false junction on HOLD.** The first clean layout gave tg_ratio = 6.28 at ss_cold on the extracted switch (droop 0.116 mV, droop bench at 70 C). Magic extracts a dummy whose source is its drain with one terminal, and ext2spice sizes the other from the node's whole diffusion and metal1, so XMP3D carried as = 1.445 um2 of HOLD in the N2 well, about six times the drawn diffusion. HOLD now leaves each contact in Metal2 at once, which brought the false area to 0.418 um2 and the ratio to 8.91. The remainder costs about 0.016 mV, an estimate from hand-edited netlists.
+- **The top plates of C0 on N2 and CH coupled by 1.83 fF.** HOLD followed the 27 mV sag of N2 by about 24 uV. A grounded TopMetal1 strip now lies between the two plates, with CH moved by 2.32 um. The coupling is 0.27 fF, and tg_ratio on the extracted switch is 11.24 at ss_cold (droop 0.0647 mV).
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.
