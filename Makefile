@@ -1,8 +1,9 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings
+.PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := sw3 tgref
 
@@ -28,6 +29,10 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+# small PNG of each drawn cell for the documents
+plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 decks:
 	$(PYTHON) benches/gen_droop.py
