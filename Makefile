@@ -23,12 +23,20 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-# Each script draws its cell and writes build/gds/CELL.gds.
-layout: $(LAYOUTS:%=build/gds/%.gds)
+# Each script draws its cell and writes build/gds/CELL.gds; layout/extract.tcl
+# turns that into build/pex/CELL.spice, the netlist that the benches simulate.
+layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/pex/%.spice)
 
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl
+	mkdir -p build/pex
+	rm -f $@
+	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > $*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	grep -q '^\.subckt $* ' $@ || { cat build/pex/$*.log; echo "no subcircuit $* in $@"; exit 1; }
 
 # small PNG of each drawn cell for the documents
 plots: layout

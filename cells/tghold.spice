@@ -12,12 +12,8 @@ Xsw VDD VSS WIN HOLD P3 P3B tgref
 Xrbuf VDD VSS NB PB NC PC HOLD VOUT VOUT rbuf
 
 * ROUTING LOADS
-* The benches still simulate tgref from its schematic, so its own wire loads stand here.
+* tgref's own wiring comes with its extracted layout; these are the wires between blocks.
 XCwin WIN VSS cparasitic c=15f
-XCtgwin WIN VSS cparasitic c=5f
-XCtghold HOLD VSS cparasitic c=5f
-XCtgp3 P3 VSS cparasitic c=2f
-XCtgp3b P3B VSS cparasitic c=2f
 XCvout VOUT VSS cparasitic c=10f
 XCnb NB VSS cparasitic c=10f
 .ends tghold

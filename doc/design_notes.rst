@@ -74,5 +74,6 @@ Layout
   The tubs fell from 6 x 5 um and 11 x 5.5 um to 5.74 x 4.00 um and 11.34 x 3.70 um, and cells/sw3tubs.spice holds these sizes once. tg_ratio on the schematic moved from 16.76 to 16.48 at ss_cold and from 18.78 to 18.29 at fs (droop bench, 70 C), so the design was kept.
 - **Magic gave a stage 3 dummy a false junction on HOLD.** The first clean layout gave tg_ratio = 6.28 at ss_cold on the extracted switch (droop 0.116 mV, droop bench at 70 C). Magic extracts a dummy whose source is its drain with one terminal, and ext2spice sizes the other from the node's whole diffusion and metal1, so XMP3D carried as = 1.445 um2 of HOLD in the N2 well, about six times the drawn diffusion. HOLD now leaves each contact in Metal2 at once, which brought the false area to 0.418 um2 and the ratio to 8.91. The remainder costs about 0.016 mV, an estimate from hand-edited netlists.
 - **The top plates of C0 on N2 and CH coupled by 1.83 fF.** HOLD followed the 27 mV sag of N2 by about 24 uV. A grounded TopMetal1 strip now lies between the two plates, with CH moved by 2.32 um. The coupling is 0.27 fF, and tg_ratio on the extracted switch is 11.24 at ss_cold (droop 0.0647 mV).
+- **The extracted tgref carried the same false junction, 40 times its N+ on HOLD.** Magic gave the NMOS dummy of tgref as = 6.42 um2 of HOLD to the substrate, taken from the Metal1 of HOLD, where the two devices' own records hold 0.16 um2 of N+. This would have overstated the TG droop and flattered tg_ratio, so the benches simulated tgref's schematic. layout/extract.tcl now extracts both drawn cells with the sign-off settings (flat, capacitance only, every coupling kept) and, before ext2spice writes the netlist, gives the merged terminal of each shorted dummy an explicit area of zero, because the record of its twin already holds the diffusion that Magic measured there. signoff matches these netlists against the schematics and simulates them through its extracted key. This also removed the 0.418 um2 left on XMP3D in sw3. With both cells extracted this way, the droop bench at 70 C (signoff sim, no mismatch) reads washold 0.0496 mV and tg_ratio 17.9 at ss_cold, against 0.0647 mV and 11.24 before, and tg_ratio 32.1 at tt; tests/test_extracted.py holds every junction of both netlists under its width times 1 um.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.

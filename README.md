@@ -73,7 +73,7 @@ The project needs these tools on the machine: ngspice and Magic with the IHP SG1
 |---|---|
 | `make sim` | the function bench at the typical corner, printing its figures |
 | `make test` | pytest on the project's scripts, then `signoff run` whole on each configuration in signoff/ (the test command that CI calls) |
-| `make layout` | draws sw3 and tgref with Magic from layout/sw3.tcl and layout/tgref.tcl into build/gds |
+| `make layout` | draws sw3 and tgref with Magic from layout/sw3.tcl and layout/tgref.tcl into build/gds, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
 | `make plots` | writes doc/plots/sw3_layout.png and doc/plots/tgref_layout.png from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
 | `make decks` | writes benches/droop.sp, benches/droop1s.sp and benches/longhold.sp from benches/gen_droop.py |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges from benches/crossings.toml, outside CI, and records every figure in doc/records/crossings.txt |
@@ -86,7 +86,7 @@ The project needs these tools on the machine: ngspice and Magic with the IHP SG1
 | folder | contains |
 |---|---|
 | cells | one hand-written subcircuit a file: bias, wbuf, rbuf, sw3, sw3tubs (the tub junctions), drv, the top cell washold, and the comparison cells tgref and tghold |
-| layout | the Magic scripts that draw sw3 and tgref, and our own rule script for LU.b and the wide-line spacing |
+| layout | the Magic scripts that draw sw3 and tgref and that extract them, and our own rule script for LU.b and the wide-line spacing |
 | benches | plain ngspice decks, one a bench, and the scripts that write or rerun some of them |
 | signoff | the locked limits, the configuration of the whole IP (washold.toml), one configuration for each drawn block (sw3.toml, tgref.toml) and the pending list |
 | tests | pytest for the project's scripts, tests/cases for inputs we write, tests/faults for the planted faults |
