@@ -51,7 +51,7 @@ Benches
 - **The droop window opened after the input ramp.** The first sample was taken at 40 us, so any step coupled from WIN during the ramp from 12 us to 32 us was not counted. The window now opens 1 us after the hold edge, and the step is printed on its own (3.7 uV to 8.9 uV on the schematic, droop bench at 70 C).
 - **Droop from two meas results resolved only 1 uV.** A meas result keeps 7 digits, which on a 3 V node is 1 uV, so the first tolerance record read 0.00 %. Each drift is now taken on the node less its first vector value, and the record reads 0.129 % at tt and 0.0128 % at ff_hot.
 - **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
-- **The 1 s row at ff_hot and 37 C no longer reproduces its first figure.** The first cut read 1680 uV there, and the whole run with the drawn switch reads 31.0 uV (droop1s bench, 8.8 uV to 31.0 uV over the corners). Between the two runs the bench moved to drifts taken from the vectors with its window opening 1 us after the hold edge, the tubs shrank and sw3 became extracted. We have not traced which of these accounts for the change, so the row is taken as met on this run only.
+- **The 1 s row at ff_hot and 37 C passes only with the models of a drawn device.** The first cut read 1680 uV there, on the schematic. The kit's HV models take pre_layout=0 for an extracted device, which shortens the gate overlap by 10 nm and drops their estimate of the fringe capacitance. With it, N1 at a stored 0.2 V rises by 0.19 V in 1 s instead of 0.39 V, and the droop falls to 28.7 uV (droop1s bench, ff_hot, signoff sim of the extracted switch). An extracted sw3 written without pre_layout=0 read 1668 uV in a whole run. The row is met on the drawn switch, and its margin rests on that 10 nm.
 
 Layout
 ------
@@ -74,6 +74,6 @@ Layout
   The tubs fell from 6 x 5 um and 11 x 5.5 um to 5.74 x 4.00 um and 11.34 x 3.70 um, and cells/sw3tubs.spice holds these sizes once. tg_ratio on the schematic moved from 16.76 to 16.48 at ss_cold and from 18.78 to 18.29 at fs (droop bench, 70 C), so the design was kept.
 - **Magic gave a stage 3 dummy a false junction on HOLD.** The first clean layout gave tg_ratio = 6.28 at ss_cold on the extracted switch (droop 0.116 mV, droop bench at 70 C). Magic extracts a dummy whose source is its drain with one terminal, and ext2spice sizes the other from the node's whole diffusion and metal1, so XMP3D carried as = 1.445 um2 of HOLD in the N2 well, about six times the drawn diffusion. HOLD now leaves each contact in Metal2 at once, which brought the false area to 0.418 um2 and the ratio to 8.91. The remainder costs about 0.016 mV, an estimate from hand-edited netlists.
 - **The top plates of C0 on N2 and CH coupled by 1.83 fF.** HOLD followed the 27 mV sag of N2 by about 24 uV. A grounded TopMetal1 strip now lies between the two plates, with CH moved by 2.32 um. The coupling is 0.27 fF, and tg_ratio on the extracted switch is 11.24 at ss_cold (droop 0.0647 mV).
-- **The extracted tgref carried the same false junction, 40 times its N+ on HOLD.** Magic gave the NMOS dummy of tgref as = 6.42 um2 of HOLD to the substrate, taken from the Metal1 of HOLD, where the two devices' own records hold 0.16 um2 of N+. This would have overstated the TG droop and flattered tg_ratio, so the benches simulated tgref's schematic. layout/extract.tcl now extracts both drawn cells with the sign-off settings (flat, capacitance only, every coupling kept) and, before ext2spice writes the netlist, gives the merged terminal of each shorted dummy an explicit area of zero, because the record of its twin already holds the diffusion that Magic measured there. signoff matches these netlists against the schematics and simulates them through its extracted key. This also removed the 0.418 um2 left on XMP3D in sw3. With both cells extracted this way, the droop bench at 70 C (signoff sim, no mismatch) reads washold 0.0496 mV and tg_ratio 17.9 at ss_cold, against 0.0647 mV and 11.24 before, and tg_ratio 32.1 at tt; tests/test_extracted.py holds every junction of both netlists under its width times 1 um.
+- **The extracted tgref carried the same false junction, 40 times its N+ on HOLD.** Magic gave the NMOS dummy of tgref as = 6.42 um2 of HOLD to the substrate, taken from the Metal1 of HOLD, where the devices' own records hold 0.16 um2 of N+. This would have overstated the TG droop and flattered tg_ratio, so the benches simulated tgref's schematic. layout/extract.tcl now extracts both drawn cells with the sign-off settings (flat, capacitance only, every coupling kept). In the record of each shorted dummy it puts the measured terminal first and gives its empty twin an explicit zero, because the kit's models replace both areas with their own estimate when as is zero. It also writes pre_layout=0 on every transistor, as signoff does for its own extraction. signoff matches these netlists against the schematics and simulates them through its extracted key. This also removed the 0.418 um2 left on XMP3D in sw3. With both cells extracted this way, the droop bench at 70 C (signoff sim, no mismatch) reads washold 0.0436 mV and tg_ratio 18.6 at ss_cold, against 0.0647 mV and 11.24 before. Of the TG's 0.811 mV, 0.117 mV is the step across the input ramp, carried by 0.22 fF between WIN and HOLD in its layout. tests/test_extracted.py holds every junction of both netlists under its width times 1 um and checks pre_layout=0.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.

@@ -38,25 +38,37 @@ proc extract_cell {cell root} {
 
     # DUMMY TERMINALS
     # Magic merges the two terminals of a dummy whose source and drain are one net.
-    # The second one gets no area, and ext2spice then sizes it from the whole net's
+    # The empty one gets no area, and ext2spice then sizes it from the whole net's
     # Metal1, which gave tgref's NMOS dummy 6.42 um2 of junction to the substrate.
-    # An explicit zero keeps only the diffusion that Magic measured at each gate.
+    # The measured terminal goes first, as the source, and the empty one gets an
+    # explicit zero as the drain, because the kit's models replace both areas with
+    # their own estimate when as is zero.
     set file [open $cell.ext]
     set text [read $file]
     close $file
     set merged [regsub -all -line \
-        {^(device msubckt .*"[^"]+") 0 0 ("[^"]+" [0-9]+ [0-9]+,[0-9]+)$} \
-        $text {\1 0 0,0 \2} text]
+        {^(device msubckt .* )("[^"]+") 0 0 ("[^"]+" [0-9]+ [0-9]+,[0-9]+)$} \
+        $text {\1\3 \2 0 0,0} text]
     set file [open $cell.ext w]
     puts -nonewline $file $text
     close $file
-    puts "merged dummy terminals given zero area: $merged"
+    puts "merged dummy terminals: $merged"
 
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice -o $cell.spice $cell
+
+    # The kit's models take pre_layout=0 for a drawn device, whose fringe
+    # capacitance is extracted; it also shortens the gate overlap by 10 nm.
+    set file [open $cell.spice]
+    set text [read $file]
+    close $file
+    regsub -all -line {^(X\S+ .* sg13_\w+mos .*)$} $text {\1 pre_layout=0} text
+    set file [open $cell.spice w]
+    puts -nonewline $file $text
+    close $file
 }
 
 crashbackups stop

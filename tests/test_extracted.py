@@ -59,3 +59,4 @@ def test_extracted_cell(cell):
     mos = [line for line in text.splitlines() if re.search(r"\ssg13_\w+mos\s", line)]
     assert mos, f"no transistor in {path}"
     assert oversized_terminals(mos) == []
+    assert [line.split()[0] for line in mos if "pre_layout=0" not in line.split()] == []
