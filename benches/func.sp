@@ -39,7 +39,9 @@ Cload vout 0 5p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* A tight charge tolerance keeps the step control on the tub diodes, which turn on
+* when a fast stage 1 edge kicks N1 below ground; at the default the run stopped there.
+option method=gear reltol=1e-4 chgtol=1e-16
 save v(vin) v(vout) v(written) v(xdut.n1) v(xdut.n2) v(xdut.hold)
 tran 20n 592u
 

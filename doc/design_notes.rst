@@ -51,6 +51,7 @@ Benches
 - **The droop window opened after the input ramp.** The first sample was taken at 40 us, so any step coupled from WIN during the ramp from 12 us to 32 us was not counted. The window now opens 1 us after the hold edge, and the step is printed on its own (3.7 uV to 8.9 uV on the schematic, droop bench at 70 C).
 - **Droop from two meas results resolved only 1 uV.** A meas result keeps 7 digits, which on a 3 V node is 1 uV, so the first tolerance record read 0.00 %. Each drift is now taken on the node less its first vector value, and the record reads 0.129 % at tt and 0.0128 % at ff_hot.
 - **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
+- **The function bench stopped under the planted fast stage 1 edge.** With the switch extracted with its measured dummy areas, the faulted washold kicked N1 below ground, and ngspice stopped with "timestep too small" on the tub diode of N1 at tt and ss_cold. The fault then went uncaught, although inner_drop read 821 mV to 918 mV at the other three corners. The bench now runs with chgtol = 1e-16, and the faulted run reads 824 mV at tt and 730 mV at ss_cold (signoff sim on a patched copy). At tt the figures of the real design moved by at most 3 uV.
 - **The 1 s row at ff_hot and 37 C passes only with the models of a drawn device.** The first cut read 1680 uV there, on the schematic. The kit's HV models take pre_layout=0 for an extracted device, which shortens the gate overlap by 10 nm and drops their estimate of the fringe capacitance. With it, N1 at a stored 0.2 V rises by 0.19 V in 1 s instead of 0.39 V, and the droop falls to 28.7 uV (droop1s bench, ff_hot, signoff sim of the extracted switch). An extracted sw3 written without pre_layout=0 read 1668 uV in a whole run. The row is met on the drawn switch, and its margin rests on that 10 nm.
 
 Layout
