@@ -16,7 +16,7 @@ Switch
 
 - **The inner nodes part by 200 mV after about 200 ms at 70 C.** In a 400 ms washold-only droop deck at ff_hot, stage 1 pumps N1 at a stored 0.2 V while the N2 tub pulls N2 down. They part by 201.7 mV at 200 ms with the drawn tubs, while N2 stays above 0.12 V. We rate the hold at 150 ms at 70 C, and the longhold bench gives 160.7 mV there at ff_hot.
 - **A short track pulse writes part of the step.** Stages 3 and 2 close within 40 ns, but stage 1 takes about 7 us. A 2 us pulse in the func bench moved the output by 0.25 mV at ss_cold and by 139 mV of a 3.2 V step at ff_hot, where stage 1 begins to conduct early on its ramp. A full-range step needs at most 20.0 us (ss_cold), so the minimum track time is 30 us, which the func bench checks with a 30 us pulse.
-- **The TG ratio level by level stays under 10.** At VDD-0.2 V the TG droops only 3.1 (ff_hot) to 7.0 (ss_cold) times more than washold after 100 ms at 70 C, because the floor of washold there is the N2 tub current through stage 3. The ratio is above 16 at every corner at 10 ms. The stretch row tg_ratio_level is open after this one attempt.
+- **The TG ratio level by level stays under 10.** At VDD-0.2 V the TG droops only 3.1 (ff_hot) to 7.0 (ss_cold) times more than washold after 100 ms at 70 C, because the floor of washold there is the N2 tub current through stage 3. The ratio is above 16 at every corner at 10 ms. With both gates extracted (CI run of 017642f) the smallest ratio after 100 ms is 4.37 (ff_hot) to 9.06 (ss_cold). The stretch row tg_ratio_level is open after this one attempt.
 
 Driver
 ------

@@ -58,7 +58,7 @@ The first cut moved away from the reviewed plan in three places, each recorded i
 Review of the first cut
 -----------------------
 
-The first cut was read by one reviewer who had no part in it, with the specification, every cell, bench and design note, and one run of the droop bench at ss_cold and 70 C with the TG reference's droop printed at each grid point. A second reading of the benches found two measurement faults, each checked with a short ngspice deck. No limit was eased. The figures in the last column are from the schematic, signoff sim with no mismatch.
+The first cut was read by one reviewer who had no part in it, with the specification, every cell, bench and design note, and one run of the droop bench at ss_cold and 70 C with the TG reference's droop printed at each grid point. A second reading of the benches found two measurement faults, each checked with a short ngspice deck. No limit was eased. The figures in the last column are from the schematic, signoff sim with no mismatch, unless they name a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +73,12 @@ The first cut was read by one reviewer who had no part in it, with the specifica
      - The droop window opened at 40 us, after the hold-phase input had ramped (12 us to 32 us), so any step that WIN couples onto HOLD was never counted. At ff_hot about 1.1 fF of WIN-to-HOLD coupling would use the margin left above the droop.
      - high
      - The window opens 1 us after the hold edge, before the input moves, and lasts 100 ms from there. The step across the input ramp is printed for washold and the TG.
-     - droop row; droop.feedthrough_mv and droop.tg_feedthrough_mv (3.7 uV to 8.9 uV on the schematic); tests/test_droop_measure.py
+     - droop row; droop.feedthrough_mv and droop.tg_feedthrough_mv (washold 3.7 uV to 8.9 uV, the extracted TG 117 uV to 173 uV, CI run of 017642f); tests/test_droop_measure.py
    * - RV-2
      - tg_ratio divides the TG's worst droop (at 0.2 V) by washold's worst (at VDD-0.2 V). Level by level the TG droops only 3.8 to 5.8 times more at 2.8 V at ss_cold.
      - high
      - The locked tg_ratio keeps its definition. The droop bench prints the smallest ratio over the stored levels at 10 ms, 30 ms and 100 ms, and our own stretch row tg_ratio_level asks for at least 10. README states the ratio level by level.
-     - tg_ratio_level, open at 3.1 (ff_hot) to 7.0 (ss_cold)
+     - tg_ratio_level, open at 4.37 (ff_hot) to 9.06 (ss_cold) with both gates extracted
    * - RV-3
      - A SAMPLE pulse of 1 us to 2 us closes stages 3 and 2 while the slow ramp has not closed stage 1, so HOLD shares charge with N1 and N2 and the new input is lost.
      - medium

@@ -25,15 +25,15 @@ A write buffer drives a three-stage passive switch onto the hold capacitor, and 
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (`signoff run signoff/washold.toml`) on a clean clone of the commit that drew the switch, whose verdict for washold was SIGNOFF OPEN because the model's row is not built. sw3 is simulated from its drawn layout, extracted by Magic for capacitance only, with the tub junctions of cells/sw3tubs.spice beside it. Every other block, and the TG reference tgref in the comparison, is simulated from its schematic with estimated wire loads. Worst is the worst over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples at tt where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
+Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 017642f, whose verdict for washold was SIGNOFF OPEN because the model's row is not built. sw3 and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl), with the tub junctions of cells/sw3tubs.spice beside sw3. Every other block is simulated from its schematic with estimated wire loads. Worst is the worst over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples at tt where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
-| droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.164 mV | ff_hot, 70 C | met |
-| droop, 30 mismatch samples | at most 2 mV | 0.101 mV | tt, 70 C | met |
-| TG reference droop over washold droop | at least 10 | 11.2 | ss_cold, 70 C | met |
+| droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.134 mV | ff_hot, 70 C | met |
+| droop, 30 mismatch samples | at most 2 mV | 0.0767 mV | tt, 70 C | met |
+| TG reference droop over washold droop | at least 10 | 18.1 | fs, 70 C | met |
 | pedestal on HOLD across the stored range | at most 2 mV | 0.438 mV | ff_hot | met |
-| pedestal, 30 mismatch samples | at most 2 mV | 0.416 mV | tt | met |
+| pedestal, 30 mismatch samples | at most 2 mV | 0.468 mV | tt | met |
 | acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 22.7 us | ss_cold | met |
 | read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.49 mV | tt, 0.2 V | met |
 | supply current | at most 10 uA | 6.98 uA | tt | met |
@@ -42,24 +42,24 @@ Every figure below comes from one whole run of `make test` (`signoff run signoff
 | read-buffer phase margin | at least 45 deg | 59.4 deg | ff_hot | met |
 | bias start-up after the supply ramp | at most 100 us | 13.6 us | ss_cold, 1 us ramp | met |
 | model against transistors | at most 1 | none | | open, the model is not built |
-| droop after 1 s (stretch) | at most 200 uV | 31.0 uV | ff_hot, 37 C | met |
-| read-path noise 0.5 Hz to 1 kHz, .noise estimate (stretch) | at most 30 uVrms | 7.23 uVrms | ff_hot | met |
+| droop after 1 s (stretch) | at most 200 uV | 28.4 uV | ff_hot, 37 C | met |
+| read-path noise 0.5 Hz to 1 kHz, .noise estimate (stretch) | at most 30 uVrms | 7.26 uVrms | ff_hot | met |
 
 Rows of our own, in the same run:
 
 | figure | limit | worst | where |
 |---|---|---|---|
 | largest neighbour difference of the inner nodes while tracking | at most 300 mV | 224 mV | ff_hot |
-| largest neighbour difference of the inner nodes through the longest hold of 150 ms | at most 200 mV | 50.0 mV | ff_hot, 70 C |
+| largest neighbour difference of the inner nodes through the longest hold of 150 ms | at most 200 mV | 50.2 mV | ff_hot, 70 C |
 | delay between switch stages on the opening edge | at least 5 ns | 16.4 ns | ff_hot |
 | P to PB crossing skew on the opening edges | at most 1 ns | 0.36 ns | sf |
 | final unit current of the bias, both ramps | 150 nA to 450 nA | 205 nA to 327 nA | ss_cold, ff_hot |
 | error after a track pulse of 30 us, full-range step | at most 5 mV | 0.356 mV | fs |
-| TG over washold droop at each stored level, smallest level (stretch) | at least 10 | 2.49 | ff_hot, 70 C, missed |
+| TG over washold droop at each stored level, smallest level (stretch) | at least 10 | 4.37 | ff_hot, 70 C, missed |
 | sw3 alone: HOLD settles within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml, tt, ss_cold, ff_hot) | at most 20 us | 6.38 us | ss_cold |
 | tgref alone: largest on-resistance over the stored range (signoff/tgref.toml) | at most 750 kOhm | 440 kOhm | ss_cold |
 
-The locked ratio divides the worst droop of the TG (at a stored 0.2 V) by the worst of washold (at VDD-0.2 V). Level by level the advantage is smaller, and it shrinks with hold time, because the floor of washold near the top of the range is the N2 tub current carried through stage 3, which grows as t^2 while the TG droops as t. On the schematic with tubs of 5.05 x 4.00 um and 10.98 x 3.70 um (droop bench, 70 C, before the switch was extracted) the smallest ratio over the stored levels was 16 to 20 after 10 ms, 8.5 to 14 after 30 ms and 3.1 to 7.0 after 100 ms. On the extracted switch it is 2.5 (ff_hot) to 4.7 (ss_cold) after 100 ms. We claim the tenfold improvement only as the locked row defines it.
+The locked ratio divides the worst droop of the TG (at a stored 0.2 V) by the worst of washold (at VDD-0.2 V). Level by level the advantage is smaller, and it shrinks with hold time, because the floor of washold near the top of the range is the N2 tub current carried through stage 3, which grows as t^2 while the TG droops as t. On the schematic with tubs of 5.05 x 4.00 um and 10.98 x 3.70 um (droop bench, 70 C, before the switch was extracted) the smallest ratio over the stored levels was 16 to 20 after 10 ms, 8.5 to 14 after 30 ms and 3.1 to 7.0 after 100 ms. With both gates extracted it is 51 to 59 after 10 ms, 21 to 26 after 30 ms and 4.4 (ff_hot) to 9.1 (ss_cold) after 100 ms. The TG's droop includes a step of 0.12 mV to 0.17 mV across the hold-phase input ramp, which 0.22 fF between WIN and HOLD in its layout carries. We claim the tenfold improvement only as the locked row defines it.
 
 The longest hold is 150 ms at 70 C. After about 200 ms at ff_hot, N1 and N2 part by our own 200 mV (stage 1 pumps N1 at a stored 0.2 V), which a 400 ms washold-only run on the schematic showed. sw3 and tgref pass DRC with no error and match LVS in their own configurations. Our own LU.b and wide-line spacing script finds no violation on either drawn cell (tests/test_rules.py). Pictures of both layouts, generated by `make plots`, are in doc/plots.
 
