@@ -1,11 +1,24 @@
-proc schematic_ports {path cell} {
+proc contents {path} {
     set file [open $path]
     set text [read $file]
     close $file
-    if {![regexp -line "^\\.subckt $cell (.*)$" $text -> ports]} {
+    return $text
+}
+
+proc schematic_ports {path cell} {
+    if {![regexp -line "^\\.subckt $cell (.*)$" [contents $path] -> ports]} {
         error "no .subckt $cell in $path"
     }
     return [string trim $ports]
+}
+
+# Applies one line-wise substitution to a file and returns the count of lines changed.
+proc rewrite {path pattern replacement} {
+    set count [regsub -all -line $pattern [contents $path] $replacement text]
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
+    return $count
 }
 
 proc extract_cell {cell root} {
@@ -43,16 +56,12 @@ proc extract_cell {cell root} {
     # The measured terminal goes first, as the source, and the empty one gets an
     # explicit zero as the drain, because the kit's models replace both areas with
     # their own estimate when as is zero.
-    set file [open $cell.ext]
-    set text [read $file]
-    close $file
-    set merged [regsub -all -line \
-        {^(device msubckt .* )("[^"]+") 0 0 ("[^"]+" [0-9]+ [0-9]+,[0-9]+)$} \
-        $text {\1\3 \2 0 0,0} text]
-    set file [open $cell.ext w]
-    puts -nonewline $file $text
-    close $file
+    set merged [rewrite $cell.ext \
+        {^(device msubckt .* )("[^"]+") 0 0 ("[^"]+" [0-9]+ [0-9]+,[0-9]+)$} {\1\3 \2 0 0,0}]
     puts "merged dummy terminals: $merged"
+    if {[regexp -line {^device msubckt .*"[^"]+" 0 0( .*)?$} [contents $cell.ext]]} {
+        error "a terminal with no area is left in $cell.ext"
+    }
 
     ext2spice lvs
     ext2spice hierarchy off
@@ -62,13 +71,7 @@ proc extract_cell {cell root} {
 
     # The kit's models take pre_layout=0 for a drawn device, whose fringe
     # capacitance is extracted; it also shortens the gate overlap by 10 nm.
-    set file [open $cell.spice]
-    set text [read $file]
-    close $file
-    regsub -all -line {^(X\S+ .* sg13_\w+mos .*)$} $text {\1 pre_layout=0} text
-    set file [open $cell.spice w]
-    puts -nonewline $file $text
-    close $file
+    rewrite $cell.spice {^(X\S+ .* sg13_\w+mos .*)$} {\1 pre_layout=0}
 }
 
 crashbackups stop
