@@ -1,9 +1,12 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+VENV_PYTHON ?= build/venv/bin/python
+RUN ?= build/signoff/washold
+LABEL ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots
+.PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots error-map datasheet-plots
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := sw3 tgref
 
@@ -52,6 +55,16 @@ droop-tol:
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# Model droop after 1 s over the whole grid at 37 C and 70 C, outside CI. The record and
+# build/error_map.csv are written even when a run fails, and the make then fails.
+error-map:
+	$(VENV_PYTHON) model/error_map.py
+
+# Plots of the datasheet from one run, for example
+# make datasheet-plots RUN=build/signoff/washold LABEL="signoff run of 1a2b3c4, CI"
+datasheet-plots:
+	$(VENV_PYTHON) model/plots.py $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # Leak bench at 70 C for the budget findings, and the function bench at the two supply extremes,
 # where the input steps by 3.2 V and 2.6 V both ways during hold.

@@ -35,6 +35,11 @@ CMIM = {
 }
 
 
+# Signed droop of each grid point is printed for both circuits, under the washold figure
+# and under this name for the TG, at the end of the hold and at each check time.
+LABELS = {"t": "tg_mv"}
+
+
 def alter_lines(instance, cell):
     return [f"alter @r.{instance}.{path}.r1[resistance]=1k" for path in CMIM[cell]]
 
@@ -153,11 +158,13 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
             f"meas tran n2min min v(xw.n2) from={START:.9g} to={end:.9g}",
         ]
         lines += keep_worst("g12", "inner") + keep_worst("g23", "inner") + keep_least("n2min", "n2_low")
-        lines += [
-            f"let point = {scale}*(w1-w0)",
-            f'echo "{figure}_{point} = $&point"',
-            "destroy all",
-        ]
+        for kind, _ in kinds:
+            for suffix, _ in times:
+                lines += [
+                    f"let point = {scale}*({kind}1{suffix}-{kind}0)",
+                    f'echo "{LABELS.get(kind, figure)}_{point}{suffix} = $&point"',
+                ]
+        lines.append("destroy all")
 
     lines += [
         "",

@@ -54,6 +54,15 @@ Benches
 - **The function bench stopped under the planted fast stage 1 edge.** With the switch extracted with its measured dummy areas, the faulted washold kicked N1 below ground, and ngspice stopped with "timestep too small" on the tub diode of N1 at tt and ss_cold. The fault then went uncaught, although inner_drop read 821 mV to 918 mV at the other three corners. The bench now runs with chgtol = 1e-16, and the faulted run reads 824 mV at tt and 730 mV at ss_cold (signoff sim on a patched copy). At tt the figures of the real design moved by at most 3 uV.
 - **The 1 s row at ff_hot and 37 C passes only with the models of a drawn device.** The first cut read 1680 uV there, on the schematic. The kit's HV models take pre_layout=0 for an extracted device, which shortens the gate overlap by 10 nm and drops their estimate of the fringe capacitance. With it, N1 at a stored 0.2 V rises by 0.19 V in 1 s instead of 0.39 V, and the droop falls to 28.7 uV (droop1s bench, ff_hot, signoff sim of the extracted switch). An extracted sw3 written without pre_layout=0 read 1668 uV in a whole run. The row is met on the drawn switch, and its margin rests on that 10 nm.
 
+Model
+-----
+
+- **The model drooped 18 % to 30 % more than the transistors.** The first cut of the model (model bench, five corners at 70 C, no mismatch) read 0.533 to 0.719 against the agreement limit of 1, always on the high side, and the TG alone 8 % high at every corner. The capacitance matrix was taken on sw3 and its tubs alone, which leaves out the read buffer's input pair on HOLD, about 0.30 pF. The read-buffer table now carries its input capacitance as a follower into 5 pF, and the model adds it to HOLD. The TG then agrees within 0.2 % and washold within 1 % to 15 %.
+- **Table rows with WIN on a rail broke the model at ss_cold.** Rows with WIN at 0 V or VDD put an off device at VGS = 0, where it leaks the other way (-3.7 fA against +7.8 fA 50 mV inside the rail), and the interpolation blended them into the grid points 0.2 V from the rail. The agreement read 4.56 at ss_cold. The stage 1 and TG tables now leave out the rail rows and have dv columns every 0.1 V, and the figure is 0.104 there.
+- **Stage 1 columns that ended short of the vnode range stopped the solver.** The first interpolation dropped such a column, so the current jumped as N1 crossed its end, and the Radau solver stopped on its minimum step at tt and sf for a stored 1.44 V after 1 s. A missing row now takes the current of the nearest column in dv, which keeps the surface continuous, and a test covers the edge.
+- **Two stages beat three in the model.** With equal total capacitance the model gives k = 2 about 1.5 times the improvement of k = 3 at every corner (model bench at 70 C). The floor of both ladders is the tub current of the last inner node carried onto HOLD by the last stage, and at k = 2 that node holds all 2 pF of inner capacitance instead of the 1.25 pF of N2. A third stage pays off only where stage 1 dominates, at a stored 0.2 V. The design keeps three stages, and the datasheet states the prediction as it is.
+- **The inner nodes' start offsets are smaller in the model.** The transistor N2 steps by -1.39 mV on the opening edge at ff_hot, the model by -0.14 mV, because each stage's input-side charge is shared through the stages that are still closed, which the model leaves out. This is the most likely cause of the remaining +8.6 % at a stored VDD-0.2 V (ff_hot).
+
 Layout
 ------
 

@@ -1,0 +1,469 @@
+washold datasheet
+=================
+
+washold is an analog sample-and-hold with long retention, for the baseline-restore path of a biopotential front end. It is built on IHP SG13G2 from sg13_hv MOS, cap_cmim and rppd, and runs from one supply. While SAMPLE is high, a write buffer drives the input onto a 2 pF hold capacitor CH through a three-stage passive switch. When SAMPLE falls, the switch opens in the order stage 3, stage 2, stage 1, and a read buffer copies the held voltage to VOUT. Stage 1 is a standard transmission gate. Stages 2 and 3 sit in isolated tubs tied to their input nodes N1 and N2, which carry 0.75 pF and 1.25 pF of C0. In hold the tubs follow N1 and N2, so the devices of stages 2 and 3 see almost no drain-to-source voltage and no junction bias, and HOLD leaks only through the small difference between N2 and HOLD. A beta multiplier biases both buffers, and a driver makes the three switch phases from SAMPLE, with a slow closing edge on stage 1.
+
+::
+
+                 +--------------------- bias (beta multiplier, start-up) ------------+
+                 |  NB PB NC PC                                                      |
+                 v                                                                   v
+    VIN ---[wbuf]--- WIN --[stage 1]-- N1 --[stage 2]-- N2 --[stage 3]-- HOLD ---[rbuf]--- VOUT
+                             TG std     |     tub at N1  |     tub at N2  |
+                                       C0 0.75 pF      C0 1.25 pF       CH 2 pF
+    SAMPLE --[drv]-- P1 P1B  P2 P2B  P3 P3B
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V
+   * - VIN
+     - input
+     - signal to be sampled, from a source of up to 10 kOhm
+   * - SAMPLE
+     - input
+     - CMOS levels. High tracks and low holds. A track pulse must last at least 30 us.
+   * - VOUT
+     - output
+     - held voltage, into up to 5 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - condition
+     - range
+     - reason
+   * - supply
+     - 3.0 V to 3.6 V
+     - The corners ss_cold (3.0 V) and ff_hot (3.6 V) run at the two ends.
+   * - temperature
+     - 0 C to 70 C
+     - Leakage sets the droop, so the droop rows are judged at 70 C at every corner. ss_cold runs at 0 C.
+   * - input and stored level
+     - 0.2 V to VDD-0.2 V
+     - Both buffers reach this range at every corner. The function bench writes both ends and mid-supply, and the droop grid covers the same range for the stored level and for the input during hold.
+   * - source resistance
+     - up to 10 kOhm
+     - The acquisition row drives a 2 V step through 10 kOhm.
+   * - load on VOUT
+     - up to 5 pF
+     - The read buffer's phase margin is judged with 5 pF on its output.
+   * - track time
+     - at least 30 us
+     - Stage 1 closes on a ramp of about 7 us, and the function bench writes a full-range step with a 30 us pulse (track_min). A shorter pulse closes stages 3 and 2 alone, so HOLD shares charge with N1 and N2 and the new input is lost.
+   * - hold time
+     - up to 150 ms at 70 C
+     - At ff_hot stage 1 pumps N1 up at a stored 0.2 V while the N2 tub pulls N2 down, and the two part by 200 mV after about 200 ms (a 400 ms droop deck on the schematic). That is our own limit on the inner nodes, which keeps every tub junction off.
+
+Runs
+----
+
+Every figure in this datasheet names the run that made it, from this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - run
+     - command and netlists
+     - when
+   * - R1
+     - One whole run of ``bash .ci/run`` (``make test``) on a clean clone of commit 017642f. Verdict SIGNOFF OPEN, because the model's row had no bench then. sw3 and tgref are simulated from their drawn layouts, extracted by Magic for capacitance only with layout/extract.tcl, and the tub junctions of sw3tubs sit beside sw3. Every other block is simulated from its schematic with estimated wire loads.
+     - CI run of 017642f
+   * - R2
+     - ``signoff sim signoff/washold.toml model --corner tt,ss_cold,ff_hot,sf,fs --samples 0 -j 4`` on the working tree over commit 33d4d3f, which runs the model bench at 70 C as its row asks. sw3 and tgref come from their extracted layouts as in R1. The folders are build/signoff/washold.sim.model/spec/model/CORNER_temp_70.
+     - 21:48 to 21:54 UTC, 24 December 2026
+
+Figures
+-------
+
+In the column "from", layout means that the bench holds sw3 and tgref from their extracted layouts and every other block from its schematic, schematic means that it holds no drawn block, and model means the droop model of the next section on tables that the model bench measured from the same netlists as layout. Worst is over the five corners (tt, ss_cold, ff_hot, sf and fs), or over 30 fixed-seed mismatch samples at tt where the row says so. Rows marked stretch gate nothing.
+
+Rows of the specification:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 20 12 6
+
+   * - row
+     - limit
+     - worst
+     - where
+     - from
+     - run
+   * - droop after 100 ms, worst over the stored and hold-phase grid (droop)
+     - at most 2 mV
+     - 0.134 mV
+     - ff_hot, 70 C
+     - layout
+     - R1
+   * - droop, 30 mismatch samples (droop_mismatch)
+     - at most 2 mV
+     - 0.0767 mV
+     - tt, 70 C
+     - layout
+     - R1
+   * - worst TG reference droop over worst washold droop (tg_ratio)
+     - at least 10
+     - 18.1
+     - fs, 70 C
+     - layout
+     - R1
+   * - step on HOLD across the stored range (pedestal)
+     - at most 2 mV
+     - 0.438 mV
+     - ff_hot
+     - layout
+     - R1
+   * - pedestal, 30 mismatch samples (pedestal_mismatch)
+     - at most 2 mV
+     - 0.468 mV
+     - tt
+     - layout
+     - R1
+   * - acquisition of a 2 V step from 10 kOhm to 0.5 mV (settle)
+     - at most 50 us
+     - 22.7 us
+     - ss_cold
+     - layout
+     - R1
+   * - read-buffer offset sigma, no trim, 30 samples (offset_sigma)
+     - at most 3 mV
+     - 1.49 mV
+     - tt, 0.2 V
+     - schematic
+     - R1
+   * - supply current (supply_current)
+     - at most 10 uA
+     - 6.98 uA
+     - tt
+     - layout
+     - R1
+   * - model against transistors, 100 ms droop at k = 3 and k = 1 (model_agreement)
+     - at most 1
+     - 0.208
+     - ff_hot, 70 C
+     - model
+     - R2
+   * - written level against read level, typical corner (function_tt)
+     - at most 5 mV
+     - 0.348 mV
+     - tt
+     - layout
+     - R1
+   * - written level against read level (function)
+     - at most 5 mV
+     - 0.359 mV
+     - fs
+     - layout
+     - R1
+   * - write-buffer phase margin (wbuf_stability)
+     - at least 45 deg
+     - 60.3 deg
+     - ff_hot
+     - layout
+     - R1
+   * - read-buffer phase margin, 5 pF (rbuf_stability)
+     - at least 45 deg
+     - 59.4 deg
+     - ff_hot
+     - layout
+     - R1
+   * - bias start-up after the supply ramp (bias_startup)
+     - at most 100 us
+     - 13.6 us
+     - ss_cold, 1 us ramp
+     - schematic
+     - R1
+   * - droop after 1 s at 37 C (droop_1s_37c, stretch)
+     - at most 200 uV
+     - 28.4 uV
+     - ff_hot, 37 C
+     - layout
+     - R1
+   * - read-path noise 0.5 Hz to 1 kHz, .noise estimate (read_noise, stretch)
+     - at most 30 uVrms
+     - 7.26 uVrms
+     - ff_hot
+     - layout
+     - R1
+
+Rows of our own:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 20 12 6
+
+   * - row
+     - limit
+     - worst
+     - where
+     - from
+     - run
+   * - largest neighbour difference of the inner nodes while tracking (inner_drop)
+     - at most 300 mV
+     - 224 mV
+     - ff_hot
+     - layout
+     - R1
+   * - largest neighbour difference of the inner nodes through a hold of 150 ms (inner_hold)
+     - at most 200 mV
+     - 50.2 mV
+     - ff_hot, 70 C
+     - layout
+     - R1
+   * - delay between switch stages on the opening edge (drv_delay)
+     - at least 5 ns
+     - 16.4 ns
+     - ff_hot
+     - layout
+     - R1
+   * - P to PB crossing skew on the opening edges (drv_skew)
+     - at most 1 ns
+     - 0.36 ns
+     - sf
+     - layout
+     - R1
+   * - final unit current of the bias, both ramps (bias_current)
+     - 150 nA to 450 nA
+     - 205 nA to 327 nA
+     - ss_cold, ff_hot
+     - schematic
+     - R1
+   * - error after a 30 us track pulse, full-range step (track_min)
+     - at most 5 mV
+     - 0.356 mV
+     - fs
+     - layout
+     - R1
+   * - TG over washold droop at each stored level, smallest level (tg_ratio_level, stretch)
+     - at least 10
+     - 4.37, missed
+     - ff_hot, 70 C
+     - layout
+     - R1
+   * - sw3 alone, HOLD within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml)
+     - at most 20 us
+     - 6.38 us
+     - ss_cold
+     - layout
+     - R1
+   * - tgref alone, largest on-resistance over the stored range (signoff/tgref.toml)
+     - at most 750 kOhm
+     - 440 kOhm
+     - ss_cold
+     - layout
+     - R1
+
+Figures of the model, each the worst over the five corners at 70 C. The transistor droop of the same run stands beside the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 18 12 6
+
+   * - figure
+     - model
+     - transistors
+     - where
+     - from
+     - run
+   * - washold droop after 100 ms (k = 3)
+     - 0.135 mV
+     - 0.134 mV
+     - ff_hot, 70 C
+     - model, layout
+     - R2
+   * - TG reference droop after 100 ms (k = 1)
+     - 8.61 mV
+     - 8.61 mV
+     - ff_hot, 70 C
+     - model, layout
+     - R2
+   * - improvement over the TG, k = 2, 3 and 4
+     - 24.9, 16.5 and 16.4
+     - 18.1 at k = 3
+     - fs, 70 C
+     - model, layout
+     - R2
+   * - step on HOLD across the stored range (pedestal estimate)
+     - 0.309 mV
+     -
+     - ff_hot, 70 C
+     - model
+     - R2
+   * - kT/C on HOLD, a frozen error of each sample
+     - 47.2 uVrms
+     -
+     - ff_hot, 70 C
+     - model
+     - R2
+   * - read-path noise 0.5 Hz to 1 kHz (read noise estimate)
+     - 7.93 uVrms
+     -
+     - ss_cold, 70 C
+     - model
+     - R2
+
+The droop model
+---------------
+
+The model treats the switch in hold as a ladder of k nodes from WIN to HOLD. Node j is fed by stage j from node j - 1 and drained by stage j + 1, and every inner node also carries its tub junction. WIN, node 0, sits at the hold-phase input. With the node voltages in a vector V and the Maxwell capacitance matrix C of the nodes, the model solves
+
+.. math::
+
+   C \frac{dV}{dt} = I(V), \qquad
+   I_j = f_j(V_j,\ V_{j-1} - V_j) - f_{j+1}(V_{j+1},\ V_j - V_{j+1}) + I_{tub,j}(V_j)
+
+Here f_j is the current that stage j delivers into its output node, against that node's level and the difference across the stage. HOLD also takes the read buffer's input current, and its diagonal entry takes the buffer's input capacitance at the stored level. Each node starts at the stored level plus its own opening step q_j / C_jj, where q_j is the charge that the opening edge leaves on it. At t = 0 the input moves from the stored level to the hold-phase level, which kicks the nodes by -C^-1 c_WIN (V_held - V_stored), where c_WIN holds each node's Maxwell entry to WIN. The droop is the change of HOLD from its start, so it counts the input step and leaves the pedestal out, as the droop bench does. An implicit Radau solver integrates the ladder with a relative tolerance of 1e-8 and an absolute tolerance of 2 nV.
+
+For small differences the ladder shows where the droop of washold comes from. The N2 tub draws I_tub2 of about 0.38 pA at 70 C (R2), so N2 falls nearly linearly as I_tub2 t / C_N2, and HOLD follows through the conductance G3 of stage 3 as
+
+.. math::
+
+   \Delta V_{HOLD} \approx -\frac{G_3 \, I_{tub2} \, t^2}{2 \, C_{N2} \, C_{HOLD}}
+
+This t^2 term is the floor of washold, while the TG droops linearly with t. Once the difference across stage 3 grows to a few Vt, its current and the droop bend below the t^2 line.
+
+The parameters all come from the model bench (benches/model_bench.py), which runs ngspice at the run's corner and temperature on the same netlists as the other benches:
+
+- the current of each stage in hold (stages 1, 2 and 3 of sw3 and the TG reference), from DC sweeps of the output node from -0.3 V to VDD+0.3 V in 50 mV steps and of the difference across the stage from 0 to 1 V both ways (to the rails for stage 1 and the TG)
+- the current of each tub junction (sw3tubs) over the same levels, and the read buffer's input current and input capacitance from 0 to VDD
+- the Maxwell capacitance matrix of sw3 with its tubs (WIN, N1, N2, HOLD) and of tgref (WIN, HOLD), from a small-signal run at mid-supply
+- the charge that each stage's switch and dummies leave on its output node on the opening edge, on a 0.1 V grid of the stored level
+- the output noise density of the read path from .noise, 0.5 Hz to 1 kHz
+
+Every DC table is taken at a gmin of 1e-18 S with the series resistor of each cap_cmim raised to 1 GOhm, because its 18 S otherwise turns round-off on a 3 V node into fA. The ladder at k = 1 uses the tables of tgref, and the ladder at k = 3 those of sw3 with its measured matrix. k = 2 and k = 4 have no transistor circuit. Their ladders borrow the stage and tub tables of washold and spread its inner capacitance over k - 1 nodes, and the node next to HOLD keeps N2's tub and capacitance. At k = 2 that node carries all of N1 and N2.
+
+The model leaves out:
+
+- any dependence of the capacitance matrix on the node levels, since it is taken at one bias point
+- the shape of the input ramp, which the model takes as a step at t = 0 while the bench ramps over 20 us
+- charge that the opening edge shares other than with the stage's own output. The switch devices give that output half of their channel charge, and the dummies all of theirs.
+- mismatch, since the tables come from one run without a seed
+- everything that the simulation itself leaves out (see the limits below)
+
+The agreement row divides the model's error at each point of the 3 x 3 grid by the larger of 25 % of the transistor droop and 50 uV, and takes the worst point at k = 3 and k = 1. In R2 it is 0.104 (ss_cold) to 0.208 (ff_hot), and washold sets it at every corner, since the TG's points alone give at most 0.016. For washold the model reads high by 1 % at ff_hot (0.135 mV against 0.134 mV) and by 8 % to 9 % at tt, ss_cold, sf and fs.
+
+Stages from one to four
+-----------------------
+
+The improvement at k stages is the worst TG droop over the worst droop of the k-stage ladder, both after 100 ms at 70 C on the 3 x 3 grid, so k = 3 is the model's own tg_ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 16 16 16 20
+
+   * - corner
+     - k = 1
+     - k = 2, model only
+     - k = 3, model
+     - k = 4, model only
+     - k = 3, transistors
+   * - tt
+     - 1
+     - 29.0
+     - 19.2
+     - 19.1
+     - 20.9
+   * - ss_cold
+     - 1
+     - 26.3
+     - 17.1
+     - 17.1
+     - 18.6
+   * - ff_hot
+     - 1
+     - 97.4
+     - 63.6
+     - 56.7
+     - 64.1
+   * - sf
+     - 1
+     - 40.3
+     - 26.8
+     - 26.6
+     - 29.3
+   * - fs
+     - 1
+     - 24.9
+     - 16.5
+     - 16.4
+     - 18.1
+
+All figures are from R2. The transistor column divides the worst droop of tgref by the worst of washold in the same run.
+
+In the model two stages beat three, by a factor of 1.50 to 1.53 at every corner, and a fourth stage gains nothing. The model shows why. The droop of HOLD is set by the node next to it, which its tub current pulls down and which then drives current through the last stage. At k = 2 that node carries both C0, 1.86 pF against the 1.17 pF of N2 at ff_hot in R2, and the same tub of about 0.38 pA, so it falls about 1.6 times more slowly than N2 does at k = 3. At the worst point of each ladder at ff_hot in R2, N2 falls 29.5 mV in 100 ms at k = 3 and HOLD 0.135 mV (stored and hold-phase 0.2 V), while the inner node at k = 2 falls 23.4 mV and HOLD 0.088 mV (stored 3.4 V, hold-phase 0.2 V). A third or fourth stage adds an N1 tub and splits N1's capacitance, but leaves the node next to HOLD as it is.
+
+Three stages were chosen when stage 1's GIDL was taken as the source of the droop, and each added stage divides its effect. With N1 at 0.2 V and the input at VDD-0.2 V, stage 1 pumps 17 fA (ss_cold) to 77 fA (sf) into N1 at four corners and 0.33 pA at ff_hot, against the 0.38 pA of the N2 tub, so the tub is the larger source everywhere. We have not drawn or simulated a two-stage switch, so this prediction has not been checked against transistors.
+
+Droop after 1 s
+---------------
+
+``make error-map`` solves the model at k = 3 for 1 s over the stored and hold-phase levels from 0.2 V to VDD-0.2 V in steps of about 0.2 V, at every corner at 37 C and 70 C, from a fresh run of the model bench. Its record, doc/records/error_map.txt, lists the worst point of each run, the map of the worst corner at each temperature and every run that failed. It has not been run yet. The locked row droop_1s_37c is judged on the transistors by the droop1s bench, 28.4 uV at ff_hot in R1. The map at 70 C runs far beyond the longest hold and shows the trend only.
+
+Pedestal
+--------
+
+The opening edge leaves charge on each node, and the step it makes on HOLD is the pedestal. The pedestal bench writes 0.2 V, 25 %, 50 % and 75 % of the stored range and VDD-0.2 V, and measures the step on HOLD 5 us after each hold edge. The worst is 0.438 mV at ff_hot in R1, and 0.468 mV over 30 mismatch samples at tt. The model divides the charge that stage 3 leaves on HOLD by HOLD's total capacitance with the read buffer's input. It estimates 0.309 mV at ff_hot in R2, 30 % below the bench. ff_hot is the only corner where the two share a temperature (70 C), because the model's tables are at 70 C and the pedestal bench runs at each corner's own temperature.
+
+kT/C and read noise
+-------------------
+
+kT/C on HOLD is a frozen error of each sample. It does not change during the hold and lies outside the read_noise row by that row's definition. The model takes sqrt(kT / C) with HOLD's total from the measured matrix plus the median input capacitance of the read buffer, which gives 43.2 uVrms (ss_cold) to 47.2 uVrms (ff_hot) at 70 C in R2. The spread follows the cap_cmim corner.
+
+The read noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the switch open with HOLD as a static node, kept near mid-supply at DC by noiseless keepers, and integrates the output density of the read buffer from 0.5 Hz to 1 kHz. The read_noise row reads 7.26 uVrms at ff_hot in R1, at each corner's own temperature. The model integrates the density of its own .noise run as a power law between points and reads 7.23 uVrms (ff_hot) to 7.93 uVrms (ss_cold) at 70 C in R2.
+
+Plots
+-----
+
+The plots are made by ``make datasheet-plots`` (model/plots.py) from one run folder, and each title names the run.
+
+.. figure:: plots/droop_time.png
+
+   Droop against hold time at 70 C at each corner. The lines are the model at k = 3 and k = 1, each at the grid point where the model droops most, and the markers are the transistors at 10 ms, 30 ms and 100 ms at the same point. Made from R2.
+
+.. figure:: plots/error_map.png
+
+   Model droop after 1 s over the stored and hold-phase levels at 37 C and 70 C, for the worst corner at each temperature. It comes from make error-map, which has not been run yet.
+
+.. figure:: plots/improvement.png
+
+   Improvement over the standard gate for k = 1 to 4 at each corner, from the model, with the transistors' ratio of k = 1 to k = 3 beside it. k = 2 and k = 4 are model only. Made from R2.
+
+.. figure:: plots/pedestal.png
+
+   Step on HOLD against the stored level at each corner, from the pedestal bench at each corner's own temperature, and the model's estimate from its tables at 70 C. It needs both benches from one run, which neither R1 nor R2 holds, so it has not been made yet.
+
+Limits of the simulation
+------------------------
+
+- The kit's HV NMOS card has GIDL switched off, so NMOS GIDL is not simulated. The PMOS GIDL of stage 1 is simulated and sized for.
+- No bipolar action of the tubs is modelled. A tub junction that is forward biased would act as a vertical bipolar to the substrate, which the junction model does not show. The rows inner_drop and inner_hold keep every tub junction off, and the longest hold of 150 ms at 70 C keeps inner_hold under 200 mV.
+- The droop of the TG reference includes a step of 0.12 mV to 0.17 mV across the hold-phase input ramp, which 0.22 fF between WIN and HOLD in its layout carries. washold's step is 3.7 uV to 8.9 uV (both R1).
+- The 1 s row at ff_hot and 37 C passes only with the models of a drawn device (pre_layout=0), which shorten the gate overlap by 10 nm, so its margin rests on those 10 nm.
+- Each cap_cmim's series resistor is raised to 1 kOhm in the droop decks and to 1 GOhm in the DC tables of the model, to keep round-off out of the fA currents.
+
+Open rows
+---------
+
+These rows stand in signoff/pending, each with its reason:
+
+- model_agreement had no bench in R1. The model bench now exists and meets the row at every corner in R2 (0.208 at worst), which a whole run has yet to judge.
+- The model, its k = 1 to 4 prediction and the error map after 1 s were not built in R1. The model and the prediction are described above, and the error map has not been run.
+- The second circuit fault, which must move a figure of the model, is listed as not built.
+- The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. Neither drawn cell has an LU.b or wide-line spacing violation in R1.
+- This datasheet and the plots of its main curves were missing in R1.
+- tg_ratio_level, a stretch row of our own, misses at 4.37 (ff_hot) to 9.06 (ss_cold) in R1 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made.

@@ -78,8 +78,10 @@ The project needs these tools on the machine: ngspice and Magic with the IHP SG1
 | `make decks` | writes benches/droop.sp, benches/droop1s.sp and benches/longhold.sp from benches/gen_droop.py |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges from benches/crossings.toml, outside CI, and records every figure in doc/records/crossings.txt |
 | `make droop-tol` | reruns the droop bench with reltol and abstol ten times tighter at tt and ff_hot and records the change in doc/records/droop_tolerance.txt |
+| `make error-map` | solves the model's droop after 1 s over the stored and hold-phase grid at 37 C and 70 C at every corner, outside CI, from a fresh run of the model bench, and records the worst of each run and the worst corner's map in doc/records/error_map.txt (failed runs too) and every point in build/error_map.csv |
+| `make datasheet-plots RUN=... LABEL=...` | writes the plots of doc/datasheet.rst into doc/plots with model/plots.py from the run folder RUN (default build/signoff/washold) and build/error_map.csv, with LABEL naming the run in each title |
 
-`bash .ci/run` installs the Python packages (pytest, klayout) into build/venv and runs `make test`, which draws the layouts first.
+`bash .ci/run` installs the Python packages (pytest, klayout, numpy, scipy, matplotlib) into build/venv and runs `make test`, which draws the layouts first.
 
 ## Layout of the repository
 
@@ -87,7 +89,8 @@ The project needs these tools on the machine: ngspice and Magic with the IHP SG1
 |---|---|
 | cells | one hand-written subcircuit a file: bias, wbuf, rbuf, sw3, sw3tubs (the tub junctions), drv, the top cell washold, and the comparison cells tgref and tghold |
 | layout | the Magic scripts that draw sw3 and tgref and that extract them, and our own rule script for LU.b and the wide-line spacing |
-| benches | plain ngspice decks, one a bench, and the scripts that write or rerun some of them |
+| benches | plain ngspice decks, one a bench, the scripts that write or rerun some of them, and the model's command bench (model_bench.py) with its block decks in benches/model |
+| model | the Python droop model of the switch (washold_model.py), the 1 s error map and the datasheet's plots |
 | signoff | the locked limits, the configuration of the whole IP (washold.toml), one configuration for each drawn block (sw3.toml, tgref.toml) and the pending list |
 | tests | pytest for the project's scripts, tests/cases for inputs we write, tests/faults for the planted faults |
-| doc | design review, design notes and recorded runs |
+| doc | the datasheet, design review, design notes, recorded runs and plots |
