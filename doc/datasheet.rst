@@ -81,11 +81,11 @@ Every figure in this datasheet names the run that made it, from this table.
      - command and netlists
      - when
    * - R1
-     - One whole run of ``bash .ci/run`` (``make test``) on a clean clone of commit 017642f. Verdict SIGNOFF OPEN, because the model's row had no bench then. sw3 and tgref are simulated from their drawn layouts, extracted by Magic for capacitance only with layout/extract.tcl, and the tub junctions of sw3tubs sit beside sw3. Every other block is simulated from its schematic with estimated wire loads.
-     - CI run of 017642f
+     - One whole run of ``bash .ci/run`` (``make test``) on a clean clone of commit 6aca9df, with an empty HOME, in 27 minutes on 8 cores. Verdict SIGNOFF PASS for washold, sw3 and tgref. sw3 and tgref are simulated from their drawn layouts, extracted by Magic for capacitance only with layout/extract.tcl, and the tub junctions of sw3tubs sit beside sw3. Every other block is simulated from its schematic with estimated wire loads. The model bench of this run is the one that judges model_agreement, at 70 C at each corner.
+     - CI run of 6aca9df, 22:32 to 22:58 UTC, 24 December 2026
    * - R2
-     - ``signoff sim signoff/washold.toml model --corner tt,ss_cold,ff_hot,sf,fs --samples 0 -j 4`` on the working tree over commit 33d4d3f, which runs the model bench at 70 C as its row asks. sw3 and tgref come from their extracted layouts as in R1. The folders are build/signoff/washold.sim.model/spec/model/CORNER_temp_70.
-     - 21:48 to 21:54 UTC, 24 December 2026
+     - ``make error-map`` on a clean checkout of commit ecb6cf1, which runs ``signoff sim signoff/washold.toml model --corner tt,ss_cold,ff_hot,sf,fs --at temp=37,70 --samples 0 -j 4`` and solves the model on each folder. Its netlists are those of R1, since 6aca9df adds only the record of this run. The record is doc/records/error_map.txt.
+     - 22:25 to 22:31 UTC, 24 December 2026
 
 Figures
 -------
@@ -112,7 +112,7 @@ Rows of the specification:
      - R1
    * - droop, 30 mismatch samples (droop_mismatch)
      - at most 2 mV
-     - 0.0767 mV
+     - 0.0768 mV
      - tt, 70 C
      - layout
      - R1
@@ -154,10 +154,10 @@ Rows of the specification:
      - R1
    * - model against transistors, 100 ms droop at k = 3 and k = 1 (model_agreement)
      - at most 1
-     - 0.208
+     - 0.205
      - ff_hot, 70 C
      - model
-     - R2
+     - R1
    * - written level against read level, typical corner (function_tt)
      - at most 5 mV
      - 0.348 mV
@@ -190,7 +190,7 @@ Rows of the specification:
      - R1
    * - droop after 1 s at 37 C (droop_1s_37c, stretch)
      - at most 200 uV
-     - 28.4 uV
+     - 28.5 uV
      - ff_hot, 37 C
      - layout
      - R1
@@ -285,37 +285,37 @@ Figures of the model, each the worst over the five corners at 70 C. The transist
      - 0.134 mV
      - ff_hot, 70 C
      - model, layout
-     - R2
+     - R1
    * - TG reference droop after 100 ms (k = 1)
      - 8.61 mV
      - 8.61 mV
      - ff_hot, 70 C
      - model, layout
-     - R2
+     - R1
    * - improvement over the TG, k = 2, 3 and 4
      - 24.9, 16.5 and 16.4
      - 18.1 at k = 3
      - fs, 70 C
      - model, layout
-     - R2
+     - R1
    * - step on HOLD across the stored range (pedestal estimate)
      - 0.309 mV
      -
      - ff_hot, 70 C
      - model
-     - R2
+     - R1
    * - kT/C on HOLD, a frozen error of each sample
      - 47.2 uVrms
      -
      - ff_hot, 70 C
      - model
-     - R2
+     - R1
    * - read-path noise 0.5 Hz to 1 kHz (read noise estimate)
      - 7.93 uVrms
      -
      - ss_cold, 70 C
      - model
-     - R2
+     - R1
 
 The droop model
 ---------------
@@ -329,7 +329,7 @@ The model treats the switch in hold as a ladder of k nodes from WIN to HOLD. Nod
 
 Here f_j is the current that stage j delivers into its output node, against that node's level and the difference across the stage. HOLD also takes the read buffer's input current, and its diagonal entry takes the buffer's input capacitance at the stored level. Each node starts at the stored level plus its own opening step q_j / C_jj, where q_j is the charge that the opening edge leaves on it. At t = 0 the input moves from the stored level to the hold-phase level, which kicks the nodes by -C^-1 c_WIN (V_held - V_stored), where c_WIN holds each node's Maxwell entry to WIN. The droop is the change of HOLD from its start, so it counts the input step and leaves the pedestal out, as the droop bench does. An implicit Radau solver integrates the ladder with a relative tolerance of 1e-8 and an absolute tolerance of 2 nV.
 
-For small differences the ladder shows where the droop of washold comes from. The N2 tub draws I_tub2 of about 0.38 pA at 70 C (R2), so N2 falls nearly linearly as I_tub2 t / C_N2, and HOLD follows through the conductance G3 of stage 3 as
+For small differences the ladder shows where the droop of washold comes from. The N2 tub draws I_tub2 of about 0.38 pA at 70 C (R1), so N2 falls nearly linearly as I_tub2 t / C_N2, and HOLD follows through the conductance G3 of stage 3 as
 
 .. math::
 
@@ -355,7 +355,7 @@ The model leaves out:
 - mismatch, since the tables come from one run without a seed
 - everything that the simulation itself leaves out (see the limits below)
 
-The agreement row divides the model's error at each point of the 3 x 3 grid by the larger of 25 % of the transistor droop and 50 uV, and takes the worst point at k = 3 and k = 1. In R2 it is 0.104 (ss_cold) to 0.208 (ff_hot), and washold sets it at every corner, since the TG's points alone give at most 0.016. For washold the model reads high by 1 % at ff_hot (0.135 mV against 0.134 mV) and by 8 % to 9 % at tt, ss_cold, sf and fs.
+The agreement row divides the model's error at each point of the 3 x 3 grid by the larger of 25 % of the transistor droop and 50 uV, and takes the worst point at k = 3 and k = 1. In R1 it is 0.104 (ss_cold) to 0.205 (ff_hot), and washold sets it at every corner, since the TG's points alone give at most 0.018. For washold the model reads high by 1 % at ff_hot (0.135 mV against 0.134 mV) and by 8 % to 9 % at tt, ss_cold, sf and fs.
 
 Stages from one to four
 -----------------------
@@ -403,49 +403,94 @@ The improvement at k stages is the worst TG droop over the worst droop of the k-
      - 16.4
      - 18.1
 
-All figures are from R2. The transistor column divides the worst droop of tgref by the worst of washold in the same run.
+All figures are from R1. The transistor column divides the worst droop of tgref by the worst of washold in the same run.
 
-In the model two stages beat three, by a factor of 1.50 to 1.53 at every corner, and a fourth stage gains nothing. The model shows why. The droop of HOLD is set by the node next to it, which its tub current pulls down and which then drives current through the last stage. At k = 2 that node carries both C0, 1.86 pF against the 1.17 pF of N2 at ff_hot in R2, and the same tub of about 0.38 pA, so it falls about 1.6 times more slowly than N2 does at k = 3. At the worst point of each ladder at ff_hot in R2, N2 falls 29.5 mV in 100 ms at k = 3 and HOLD 0.135 mV (stored and hold-phase 0.2 V), while the inner node at k = 2 falls 23.4 mV and HOLD 0.088 mV (stored 3.4 V, hold-phase 0.2 V). A third or fourth stage adds an N1 tub and splits N1's capacitance, but leaves the node next to HOLD as it is.
+In the model two stages beat three, by a factor of 1.50 to 1.53 at every corner, and a fourth stage gains nothing. The model shows why. The droop of HOLD is set by the node next to it, which its tub current pulls down and which then drives current through the last stage. At k = 2 that node carries both C0, 1.86 pF against the 1.17 pF of N2 at ff_hot in R1, and the same tub of about 0.38 pA, so it falls about 1.6 times more slowly than N2 does at k = 3. At the worst point of each ladder at ff_hot in R1, N2 falls 29.5 mV in 100 ms at k = 3 and HOLD 0.135 mV (stored and hold-phase 0.2 V), while the inner node at k = 2 falls 23.4 mV and HOLD 0.088 mV (stored 3.4 V, hold-phase 0.2 V). A third or fourth stage adds an N1 tub and splits N1's capacitance, but leaves the node next to HOLD as it is.
 
 Three stages were chosen when stage 1's GIDL was taken as the source of the droop, and each added stage divides its effect. With N1 at 0.2 V and the input at VDD-0.2 V, stage 1 pumps 17 fA (ss_cold) to 77 fA (sf) into N1 at four corners and 0.33 pA at ff_hot, against the 0.38 pA of the N2 tub, so the tub is the larger source everywhere. We have not drawn or simulated a two-stage switch, so this prediction has not been checked against transistors.
 
 Droop after 1 s
 ---------------
 
-``make error-map`` solves the model at k = 3 for 1 s over the stored and hold-phase levels from 0.2 V to VDD-0.2 V in steps of about 0.2 V, at every corner at 37 C and 70 C, from a fresh run of the model bench. Its record, doc/records/error_map.txt, lists the worst point of each run, the map of the worst corner at each temperature and every run that failed. It has not been run yet. The locked row droop_1s_37c is judged on the transistors by the droop1s bench, 28.4 uV at ff_hot in R1. The map at 70 C runs far beyond the longest hold and shows the trend only.
+``make error-map`` solves the model at k = 3 for 1 s over the stored and hold-phase levels from 0.2 V to VDD-0.2 V in steps of about 0.2 V, at every corner at 37 C and 70 C, from a fresh run of the model bench. Its record, doc/records/error_map.txt, lists the worst point of each run, the map of the worst corner at each temperature and every run that failed. In R2 no run failed, and the worst points are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - corner
+     - 37 C
+     - where (stored, hold-phase)
+     - 70 C
+     - where (stored, hold-phase)
+   * - tt
+     - -12.4 uV
+     - 3.1 V, 0.2 V
+     - -27.5 mV
+     - 3.1 V, 0.2 V
+   * - ss_cold
+     - -5.9 uV
+     - 1.0 V, 0.2 V
+     - -17.9 mV
+     - 2.8 V, 0.2 V
+   * - ff_hot
+     - +58.9 uV
+     - 0.2 V, 3.4 V
+     - -40.8 mV
+     - 3.4 V, 0.2 V
+   * - sf
+     - -14.7 uV
+     - 3.1 V, 0.2 V
+     - -28.6 mV
+     - 3.1 V, 0.2 V
+   * - fs
+     - -10.9 uV
+     - 3.1 V, 0.2 V
+     - -26.6 mV
+     - 3.1 V, 0.2 V
+
+The locked row droop_1s_37c is judged on the transistors by the droop1s bench, 28.5 uV at ff_hot in R1, on its own 3 x 3 grid. The model's worst at 37 C, 58.9 uV at ff_hot, lies at a stored 0.2 V, where HOLD rises instead of falling, the direction in which stage 1 pumps N1 at 70 C. Above that row the map at 37 C changes by up to 18.7 uV from one stored level to the next at ff_hot (+2.2 uV at 3.2 V, -16.5 uV at 3.4 V) and by up to 7.2 uV at the other corners, while it moves by at most 2.6 uV with the hold-phase input. At 37 C the N2 tub draws about 6 fA, 54 to 64 times less than at 70 C, and stage 3 passes 0.08 fA to 0.8 fA at a difference of 20 mV (R2). We take the jumps to come from tables that do not resolve currents that small from one level to the next, but have not tested that. The same run checks the model at 37 C only loosely. After 100 ms the model's worst at k = 3 is 0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV of the transistors, 2.5 to 15 times lower, and the agreement stays at 0.017 to 0.060 only because both lie far under its floor of 50 uV (R2). After 1 s the model's worst, 58.9 uV, is about twice the 28.5 uV of the droop1s bench. At 37 C the map therefore gives the order of the droop, and neither its shape nor a figure to sign off. The map at 70 C runs far beyond the longest hold of 150 ms, since the inner nodes part by more than our 200 mV after about 200 ms, and shows the trend only: the N2 tub pulls the whole chain down, least at a stored 0.2 V where stage 1 pumps against it.
 
 Pedestal
 --------
 
-The opening edge leaves charge on each node, and the step it makes on HOLD is the pedestal. The pedestal bench writes 0.2 V, 25 %, 50 % and 75 % of the stored range and VDD-0.2 V, and measures the step on HOLD 5 us after each hold edge. The worst is 0.438 mV at ff_hot in R1, and 0.468 mV over 30 mismatch samples at tt. The model divides the charge that stage 3 leaves on HOLD by HOLD's total capacitance with the read buffer's input. It estimates 0.309 mV at ff_hot in R2, 30 % below the bench. ff_hot is the only corner where the two share a temperature (70 C), because the model's tables are at 70 C and the pedestal bench runs at each corner's own temperature.
+The opening edge leaves charge on each node, and the step it makes on HOLD is the pedestal. The pedestal bench writes 0.2 V, 25 %, 50 % and 75 % of the stored range and VDD-0.2 V, and measures the step on HOLD 5 us after each hold edge. The worst is 0.438 mV at ff_hot in R1, and 0.468 mV over 30 mismatch samples at tt. The model divides the charge that stage 3 leaves on HOLD by HOLD's total capacitance with the read buffer's input. It estimates 0.309 mV at ff_hot in R1, 30 % below the bench. ff_hot is the only corner where the two share a temperature (70 C), because the model's tables are at 70 C and the pedestal bench runs at each corner's own temperature.
 
 kT/C and read noise
 -------------------
 
-kT/C on HOLD is a frozen error of each sample. It does not change during the hold and lies outside the read_noise row by that row's definition. The model takes sqrt(kT / C) with HOLD's total from the measured matrix plus the median input capacitance of the read buffer, which gives 43.2 uVrms (ss_cold) to 47.2 uVrms (ff_hot) at 70 C in R2. The spread follows the cap_cmim corner.
+kT/C on HOLD is a frozen error of each sample. It does not change during the hold and lies outside the read_noise row by that row's definition. The model takes sqrt(kT / C) with HOLD's total from the measured matrix plus the median input capacitance of the read buffer, which gives 43.2 uVrms (ss_cold) to 47.2 uVrms (ff_hot) at 70 C in R1. The spread follows the cap_cmim corner.
 
-The read noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the switch open with HOLD as a static node, kept near mid-supply at DC by noiseless keepers, and integrates the output density of the read buffer from 0.5 Hz to 1 kHz. The read_noise row reads 7.26 uVrms at ff_hot in R1, at each corner's own temperature. The model integrates the density of its own .noise run as a power law between points and reads 7.23 uVrms (ff_hot) to 7.93 uVrms (ss_cold) at 70 C in R2.
+The read noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench holds the switch open with HOLD as a static node, kept near mid-supply at DC by noiseless keepers, and integrates the output density of the read buffer from 0.5 Hz to 1 kHz. The read_noise row reads 7.26 uVrms at ff_hot in R1, at each corner's own temperature. The model integrates the density of its own .noise run as a power law between points and reads 7.23 uVrms (ff_hot) to 7.93 uVrms (ss_cold) at 70 C in R1.
 
 Plots
 -----
 
-The plots are made by ``make datasheet-plots`` (model/plots.py) from one run folder, and each title names the run.
+The four plots of curves are made by ``make datasheet-plots`` (model/plots.py) from one run folder and from the table that ``make error-map`` leaves in build/error_map.csv, and each title names its run. The pictures of the layouts come from ``make plots``.
 
 .. figure:: plots/droop_time.png
 
-   Droop against hold time at 70 C at each corner. The lines are the model at k = 3 and k = 1, each at the grid point where the model droops most, and the markers are the transistors at 10 ms, 30 ms and 100 ms at the same point. Made from R2.
+   Droop against hold time at 70 C at each corner. The lines are the model at k = 3 and k = 1, each at the grid point where the model droops most, and the markers are the transistors at 10 ms, 30 ms and 100 ms at the same point. Made from R1.
 
 .. figure:: plots/error_map.png
 
-   Model droop after 1 s over the stored and hold-phase levels at 37 C and 70 C, for the worst corner at each temperature. It comes from make error-map, which has not been run yet.
+   Model droop after 1 s over the stored and hold-phase levels at 37 C and 70 C, for the worst corner at each temperature, ff_hot at both. Made from R2. Each temperature has its own colour scale.
 
 .. figure:: plots/improvement.png
 
-   Improvement over the standard gate for k = 1 to 4 at each corner, from the model, with the transistors' ratio of k = 1 to k = 3 beside it. k = 2 and k = 4 are model only. Made from R2.
+   Improvement over the standard gate for k = 1 to 4 at each corner, from the model, with the transistors' ratio of k = 1 to k = 3 beside it. k = 2 and k = 4 are model only. Made from R1.
 
 .. figure:: plots/pedestal.png
 
-   Step on HOLD against the stored level at each corner, from the pedestal bench at each corner's own temperature, and the model's estimate from its tables at 70 C. It needs both benches from one run, which neither R1 nor R2 holds, so it has not been made yet.
+   Step on HOLD against the stored level at each corner, from the pedestal bench at each corner's own temperature, and the model's estimate from its tables at 70 C. On the bench HOLD falls at the opening edge at every level, and the pedestal rows judge the size of the step. Made from R1.
+
+.. figure:: plots/sw3_layout.png
+
+   Layout of sw3, the three-stage switch with its tubs, drawn by layout/sw3.tcl. Made by ``make plots``.
+
+.. figure:: plots/tgref_layout.png
+
+   Layout of tgref, the standard transmission gate of the reference, drawn by layout/tgref.tcl. Made by ``make plots``.
 
 Limits of the simulation
 ------------------------
@@ -459,11 +504,9 @@ Limits of the simulation
 Open rows
 ---------
 
-These rows stand in signoff/pending, each with its reason:
+In R1 signoff judges every row of washold, sw3 and tgref met, and its verdict is SIGNOFF PASS for each. Two items stand in signoff/pending, each with its reason:
 
-- model_agreement had no bench in R1. The model bench now exists and meets the row at every corner in R2 (0.208 at worst), which a whole run has yet to judge.
-- The model, its k = 1 to 4 prediction and the error map after 1 s were not built in R1. The model and the prediction are described above, and the error map has not been run.
-- The second circuit fault, which must move a figure of the model, is listed as not built.
 - The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. Neither drawn cell has an LU.b or wide-line spacing violation in R1.
-- This datasheet and the plots of its main curves were missing in R1.
-- tg_ratio_level, a stretch row of our own, misses at 4.37 (ff_hot) to 9.06 (ss_cold) in R1 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made.
+- tg_ratio_level, a stretch row of our own, misses at 4.37 (ff_hot) to 9.07 (ss_cold) in R1 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made.
+
+The model predicts that two stages would beat three (see Stages from one to four). No two-stage switch has been drawn or simulated, so that prediction is unchecked.

@@ -62,6 +62,7 @@ Model
 - **Stage 1 columns that ended short of the vnode range stopped the solver.** The first interpolation dropped such a column, so the current jumped as N1 crossed its end, and the Radau solver stopped on its minimum step at tt and sf for a stored 1.44 V after 1 s. A missing row now takes the current of the nearest column in dv, which keeps the surface continuous, and a test covers the edge.
 - **Two stages beat three in the model.** With equal total capacitance the model gives k = 2 about 1.5 times the improvement of k = 3 at every corner (model bench at 70 C). The floor of both ladders is the tub current of the last inner node carried onto HOLD by the last stage, and at k = 2 that node holds all 2 pF of inner capacitance instead of the 1.25 pF of N2. A third stage pays off only where stage 1 dominates, at a stored 0.2 V. The design keeps three stages, and the datasheet states the prediction as it is.
 - **The inner nodes' start offsets are smaller in the model.** The transistor N2 steps by -1.39 mV on the opening edge at ff_hot, the model by -0.14 mV, because each stage's input-side charge is shared through the stages that are still closed, which the model leaves out. This is the most likely cause of the remaining +8.6 % at a stored VDD-0.2 V (ff_hot).
+- **The error map at 37 C jumps between stored levels.** At ff_hot the model's droop after 1 s moves by up to 18.7 uV from one stored level to the next while the hold-phase input moves it by 2.6 uV at most (make error-map at ecb6cf1). At 37 C the N2 tub draws about 6 fA and stage 3 passes well under 1 fA, and we suspect that the bench tables do not resolve currents that small from one level to the next. The same run shows the model 2.5 to 15 times below the transistors after 100 ms at 37 C (0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV), which the 50 uV floor of the agreement row hides. Neither cause has been tested, nothing is fixed, and the datasheet gives the 37 C map for the order of the droop only.
 
 Layout
 ------

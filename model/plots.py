@@ -179,7 +179,8 @@ def figure(title, label):
 def save(fig, out, name):
     path = out / f"{name}.png"
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI)
+    # The file names its generator, since it is committed.
+    fig.savefig(path, dpi=DPI, metadata={"Software": "make datasheet-plots (model/plots.py)"})
     plt.close(fig)
     print(f"{path}: {path.stat().st_size // 1024} kB")
 
