@@ -21,6 +21,8 @@ CHARGE_STEP = 0.1
 HOLD_TIME = 100e-3
 CHECKS = ("_10ms", "_30ms")                 # check times of the droop deck
 CURVE_TIMES = np.logspace(-4, 0, 41)
+GUARD_SIGMAS = 3                            # guarded droop at this many offset sigmas, either sign
+GUARD_TIMES = {"100ms": 100e-3, "1s": 1.0}
 
 # The stage ladder of sw3: gate nets, input node and output node of each stage.
 SW3_STAGES = {1: ({"P1", "P1B"}, "WIN", "N1"), 2: ({"P2", "P2B"}, "N1", "N2"), 3: ({"P3", "P3B"}, "N2", "HOLD")}
@@ -460,6 +462,25 @@ def figures(setting, points):
     return result
 
 
+def guarded_figures(setting):
+    import washold_model as model
+
+    try:
+        blocks = model.load_blocks(setting["dir"])
+    except model.BenchOutputError as error:
+        raise BenchFailure(str(error)) from None
+    vdd = setting["vdd"]
+    stored_range = [level for level in level_grid(vdd, CHARGE_STEP) if 0.2 - 1e-9 <= level <= vdd - 0.2 + 1e-9]
+    offset = GUARD_SIGMAS * model.READ_OFFSET_SIGMA
+    times = list(GUARD_TIMES.values())
+    worst = np.zeros(len(times))
+    for stored in stored_range:
+        for held in (0.2, vdd - 0.2):
+            for vos in (offset, -offset):
+                worst = np.maximum(worst, np.abs(model.guarded_droop(blocks, stored, vos, times, held)))
+    return {f"guard_{name}_uv": 1e6 * float(value) for name, value in zip(GUARD_TIMES, worst)}
+
+
 ORDER = ["agreement", "transistor_k3_mv", "model_k3_mv", "transistor_k1_mv", "model_k1_mv", "model_k2_mv",
          "model_k4_mv", "improvement_k2", "improvement_k3", "improvement_k4", "pedestal_mv", "ktc_uv", "read_noise_uv"]
 
@@ -475,13 +496,14 @@ def main():
         noise_table(setting)
         points = droop_points(setting)
         result = figures(setting, points)
+        result.update(guarded_figures(setting))
     except BenchFailure as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         return 1
     except Exception as error:
         print(f"model bench: {type(error).__name__}: {error}".splitlines()[0], file=sys.stderr)
         return 1
-    for name in ORDER:
+    for name in ORDER + [f"guard_{name}_uv" for name in GUARD_TIMES]:
         if not np.isfinite(result[name]):
             print(f"model bench: {name} is not finite", file=sys.stderr)
             return 1

@@ -20,7 +20,7 @@ import washold_model as model  # noqa: E402
 LIMITS = ROOT / "signoff" / "washold.limits.toml"
 ERROR_MAP = ROOT / "build" / "error_map.csv"
 OUT = ROOT / "doc" / "plots"
-PLOTS = ["droop_time", "error_map", "improvement", "pedestal"]
+PLOTS = ["droop_time", "error_map", "improvement", "pedestal", "guard_time"]
 
 MODEL_TEMP = 70
 MAP_TEMPS = [37, 70]
@@ -30,6 +30,10 @@ STEP_SHARES = [0.0, 0.25, 0.5, 0.75, 1.0]      # step0_mv .. step4_mv of the ped
 DROOP_LIMIT_MV = 2.0
 LONGEST_HOLD = 150e-3
 RATIO_LIMIT = 10.0
+GUARD_CORNER = "ff_hot"
+GUARD_SIGMAS = 3
+GUARD_TIMES = np.logspace(-4, np.log10(3.0), 49)
+GUARD_LIMITS = [(100e-3, 0.1), (1.0, 1.0)]     # guarded droop rows, (hold time in s, mV)
 SIZE = (6, 4)
 DPI = 100
 COLOURS = ["tab:blue", "tab:orange", "tab:red", "tab:green", "tab:purple"]
@@ -168,6 +172,28 @@ def pedestal_inputs(model_root, pedestal_root, corner, vdd, temp):
     return {"stored": stored, "steps": list(steps.values()), "levels": levels, "estimate": estimate, "temp": temp}
 
 
+def guard_inputs(root, vdd):
+    folder = point_folder(root, "model", GUARD_CORNER, MODEL_TEMP)
+    try:
+        blocks = model.load_blocks(folder)
+    except model.BenchOutputError as error:
+        raise InputError(str(error)) from None
+    levels = [0.2, vdd / 2, vdd - 0.2]
+    offset = GUARD_SIGMAS * model.READ_OFFSET_SIGMA
+    grid = [(stored, held) for stored in levels for held in levels]
+    check = [GUARD_TIMES[0], 100e-3]
+
+    # Each curve is drawn at the point where it droops most after 100 ms.
+    curves = {}
+    for name, k in (("passive", 3), ("TG", 1)):
+        point = max(grid, key=lambda point: abs(model.droop(blocks, k, *point, check)[-1]))
+        curves[name] = (point, None, model.droop(blocks, k, *point, GUARD_TIMES))
+    cases = [(point, vos) for point in grid for vos in (offset, -offset)]
+    point, vos = max(cases, key=lambda case: abs(model.guarded_droop(blocks, case[0][0], case[1], check, case[0][1])[-1]))
+    curves["guarded"] = (point, vos, model.guarded_droop(blocks, point[0], vos, GUARD_TIMES, point[1]))
+    return curves
+
+
 # PLOTS
 def figure(title, label):
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -272,6 +298,29 @@ def plot_pedestal(data, names, label, out):
     save(fig, out, "pedestal")
 
 
+def plot_guard_time(curves, names, label, out):
+    fig, ax = figure(f"Passive, guarded and TG droop from the model, {GUARD_CORNER}, {MODEL_TEMP} C", label)
+    styles = {"passive": ("tab:blue", "-"), "guarded": ("tab:green", "-"), "TG": ("tab:red", "--")}
+    for name, ((stored, held), vos, droop) in curves.items():
+        colour, style = styles[name]
+        text = f"{name}, stored {stored:.2f} V, hold-phase {held:.2f} V"
+        if vos is not None:
+            text += f", Vos {1e3 * vos:+.2f} mV"
+        print(f"guard_time: {text}")
+        ax.plot(GUARD_TIMES, 1e3 * np.abs(droop), style, color=colour, lw=1.4, label=text)
+    ax.plot(*zip(*GUARD_LIMITS), "v", color="tab:green", mfc="none", ms=7, ls="none", label="guarded limits")
+    ax.plot([100e-3], [DROOP_LIMIT_MV], "v", color="grey", ms=7, ls="none", label="passive limit, 2 mV at 100 ms")
+    ax.axvline(LONGEST_HOLD, color="grey", ls="-.", lw=1, label="longest passive hold, 150 ms")
+    ax.set_xscale("log")
+    ax.set_yscale("log")
+    ax.set_xlim(GUARD_TIMES[0], GUARD_TIMES[-1])
+    ax.set_xlabel("hold time (s)", fontsize=9)
+    ax.set_ylabel("|droop| on HOLD (mV)", fontsize=9)
+    ax.legend(fontsize=7, loc="upper left")
+    ax.grid(True, which="major", lw=0.3)
+    save(fig, out, "guard_time")
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a signoff run or sim")
     parser.add_argument("run", type=Path, help="folder that holds spec/ of the run")
@@ -306,6 +355,12 @@ def main():
         if "improvement" in chosen:
             inputs["improvement"] = {name: printed(point_folder(root, "model", name, MODEL_TEMP) / "command.log",
                                                    COMMAND_FIGURES) for name in names}
+        if "guard_time" in chosen:
+            vdd = {name: vdd for name, vdd, _ in listed}[GUARD_CORNER]
+            try:
+                inputs["guard_time"] = guard_inputs(root, vdd)
+            except RuntimeError as error:
+                raise InputError(str(error)) from None
         if "pedestal" in chosen:
             inputs["pedestal"] = {name: pedestal_inputs(root, pedestal_root, name, vdd, temp)
                                   for name, vdd, temp in listed}
@@ -315,7 +370,7 @@ def main():
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     draw = {"droop_time": plot_droop_time, "error_map": plot_error_map, "improvement": plot_improvement,
-            "pedestal": plot_pedestal}
+            "pedestal": plot_pedestal, "guard_time": plot_guard_time}
     for name in PLOTS:
         if name in chosen:
             draw[name](inputs[name], names, arguments.error_map_label if name == "error_map" else label, arguments.out)

@@ -10,6 +10,7 @@ RTOL = 1e-8
 ATOL = 2e-9                     # volts, on the deviation of each node from its start
 DV_SCALE = 10e-3                # asinh(dv / DV_SCALE) is linear through the 1 mV and 3 mV columns
 NOISE_BAND = (0.5, 1e3)
+READ_OFFSET_SIGMA = 1.49e-3     # volts, the offset_sigma row (30 samples at tt, schematic, CI run of 6aca9df)
 TEXT_COLUMNS = {"node", "other"}
 STAGE_COLUMNS = ("vnode", "dv", "current")
 
@@ -450,6 +451,41 @@ def droop(blocks, k, stored, held, times, from_pedestal=True):
     if not solution.success:
         raise RuntimeError(f"droop at k = {k}, stored {stored:.3g} V, held {held:.3g} V: {solution.message}")
     return np.interp(times, solution.t, solution.y[-1])
+
+
+# GUARDED HOLD
+def guarded_capacitance(blocks, stored):
+    """HOLD's capacitance with N1 and N2 moving with it, so their couplings carry no current."""
+    caps = blocks.caps_sw3
+    return float(sum(caps.entry("HOLD", node) for node in ("N1", "N2", "HOLD")) + input_capacitance(blocks, stored))
+
+
+def guarded_droop(blocks, stored, vos, times, held=None):
+    """Signed HOLD change with the guards closed, N1 and N2 driven to HOLD + vos.
+
+    HOLD then sees only stage 3's table at a difference of vos, which holds the stage 3
+    channels and every junction on HOLD in the N2 tub, and the read buffer's input. A
+    hold-phase input other than the stored level kicks HOLD through its coupling to WIN.
+    """
+    if blocks.stage3 is None or blocks.rbuf is None:
+        raise BenchOutputError("the guarded hold needs the stage 3 and read buffer tables")
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if np.any(times < 0):
+        raise ValueError("times must not be negative")
+    capacitance = guarded_capacitance(blocks, stored)
+    kick = 0.0 if held is None else -blocks.caps_sw3.entry("HOLD", "WIN") * (held - stored) / capacitance
+
+    def slope(_, deviation):
+        level = stored + deviation[0]
+        return [(blocks.stage3(level, vos) + blocks.rbuf(level)) / capacitance]
+
+    end = times.max()
+    if end == 0:
+        return np.full(times.shape, kick)
+    solution = solve_ivp(slope, (0.0, end), [kick], method="Radau", t_eval=np.unique(times), rtol=RTOL, atol=ATOL)
+    if not solution.success:
+        raise RuntimeError(f"guarded droop at stored {stored:.3g} V, vos {1e3 * vos:.3g} mV: {solution.message}")
+    return np.interp(times, solution.t, solution.y[0])
 
 
 # FIGURES

@@ -135,6 +135,48 @@ def test_a_column_short_of_the_vnode_takes_no_part():
     assert stage(1.3 - 1e-7, 1.8) == pytest.approx(stage(1.3 + 1e-7, 1.8), rel=1e-4)
 
 
+# GUARDED HOLD
+def test_guarded_droop_is_linear_in_the_offset_conductance():
+    g, vos = 0.33e-12, 4.47e-3
+    times = np.array([1e-3, 0.1, 1.0, 3.0])
+    found = model.guarded_droop(blocks(stage3=conductance(g)), 0.2, vos, times)
+    assert found == pytest.approx(g * vos * times / CH, rel=1e-4)
+
+
+def test_guarded_capacitance_leaves_out_the_driven_couplings():
+    sw3 = maxwell(["WIN", "N1", "N2", "HOLD"], [1e-14, C01, C02, CH + 1.5e-15],
+                  [("N2", "HOLD", 1.2e-15), ("N1", "HOLD", 0.3e-15)])
+    chain = blocks(stage3=conductance(1e-12), sw3=sw3)
+    chain.rbuf_capacitance = curve(0.3e-12)
+    assert model.guarded_capacitance(chain, 1.0) == pytest.approx(CH + 0.3e-12)
+    found = model.guarded_droop(chain, 1.0, 2e-3, [0.1])
+    assert found == pytest.approx([1e-12 * 2e-3 * 0.1 / (CH + 0.3e-12)], rel=1e-4)
+
+
+@pytest.mark.parametrize("vos", [3e-3, -3e-3])
+def test_guarded_droop_follows_the_sign_of_the_offset(vos):
+    found = model.guarded_droop(blocks(stage3=conductance(0.2e-12)), 1.5, vos, [0.1, 1.0])
+    assert np.all(np.sign(found) == np.sign(vos))
+
+
+def test_no_offset_no_guarded_droop():
+    found = model.guarded_droop(blocks(stage3=conductance(0.2e-12), tub2=-0.45e-12), 0.2, 0.0, [0.1, 1.0, 3.0])
+    assert found == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
+
+
+def test_guarded_droop_without_a_stage_3_table_fails():
+    chain = blocks()
+    chain.stage3 = None
+    with pytest.raises(model.BenchOutputError, match="stage 3"):
+        model.guarded_droop(chain, 0.2, 4.47e-3, [0.1])
+
+
+def test_guarded_droop_from_a_folder_without_stage_3_fails(bench):
+    (bench / "stage3.txt").unlink()
+    with pytest.raises(model.BenchOutputError, match=r"stage3\.txt: missing"):
+        model.guarded_droop(model.load_blocks(bench), 0.2, 4.47e-3, [0.1])
+
+
 # WORST, AGREEMENT, IMPROVEMENT
 def test_worst_picks_the_same_point_in_either_order():
     grid = {(0.2, 0.2): 1e-6, (0.2, 3.1): -7e-6, (3.1, 0.2): 5e-6, (3.1, 3.1): -2e-6}
