@@ -11,10 +11,12 @@ Vsample samp 0 PWL(0 {vdd} 40u {vdd} {40u+2n} 0
 + {t1} 0 {t1+2n} {vdd} {t1+twin} {vdd} {t1+twin+2n} 0
 + {t2} 0 {t2+2n} {vdd})
 Rsample samp sample 1k
+Vguard guardin 0 0                       ; passive hold
+Rguard guardin guard 1k
 
 * DEVICE UNDER TEST
 .include cells/washold.spice
-Xdut vdd 0 vin sample vout washold
+Xdut vdd 0 vin sample guard vout washold
 Cload vout 0 5p
 
 .control

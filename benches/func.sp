@@ -31,10 +31,12 @@ Vsample samp 0 PWL(0 {vdd}
 + {tafter+50u} 0 {tafter+50u+2n} {vdd} {tafter+50u+tshort} {vdd} {tafter+50u+tshort+2n} 0
 + {tafter+65u} 0 {tafter+65u+2n} {vdd} {tafter+65u+tmin} {vdd} {tafter+65u+tmin+2n} 0 )
 Rsample samp sample 1k
+Vguard guardin 0 0                       ; passive hold
+Rguard guardin guard 1k
 
 * DEVICE UNDER TEST
 .include cells/washold.spice
-Xdut vdd 0 vin sample vout washold
+Xdut vdd 0 vin sample guard vout washold
 Cload vout 0 5p
 
 .control

@@ -44,6 +44,12 @@ def alter_lines(instance, cell):
     return [f"alter @r.{instance}.{path}.r1[resistance]=1k" for path in CMIM[cell]]
 
 
+def ports(kind, cell):
+    # GUARD of washold is held low for the passive hold; tghold has no such port.
+    guard = ["guard"] if cell == "washold" else []
+    return ["vdd", "0", f"in{kind}", "sample", *guard, f"out{kind}"]
+
+
 def keep_worst(value, variable):
     return [f"if {value} > ${variable}", f'  set {variable} = "$&{value}"', "end"]
 
@@ -73,6 +79,8 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
         f"Vsample samp 0 PWL(0 {{vdd}} {HOLD_AT:.9g} {{vdd}} {{{HOLD_AT:.9g}+2n}} 0 "
         + " ".join(f"{at:.9g} 0" for at in breakpoints) + ")",
         "Rsample samp sample 1k",
+        "Vguard guardin 0 0                       ; passive hold",
+        "Rguard guardin guard 1k",
         "",
         ".include cells/washold.spice",
     ]
@@ -85,7 +93,7 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
             f"V{kind} s{kind} 0 PWL(0 {{0.2+stored*(vdd-0.4)}} {RAMP_AT:.9g} {{0.2+stored*(vdd-0.4)}}"
             f" {RAMP_AT + RAMP:.9g} {{0.2+held*(vdd-0.4)}})",
             f"R{kind} s{kind} in{kind} 10k",
-            f"X{kind} vdd 0 in{kind} sample out{kind} {cell}",
+            f"X{kind} {' '.join(ports(kind, cell))} {cell}",
             f"C{kind} out{kind} 0 5p",
         ]
 

@@ -6,10 +6,12 @@ Vsrc src 0 {vdd/2}
 Rsrc src vin 10k
 Vsample samp 0 PULSE({vdd} 0 55u 2n 2n 50u 100u)
 Rsample samp sample 1k
+Vguard guardin 0 0                       ; passive hold
+Rguard guardin guard 1k
 
 * DEVICE UNDER TEST
 .include cells/washold.spice
-Xdut vdd 0 vin sample vout washold
+Xdut vdd 0 vin sample guard vout washold
 Cload vout 0 5p
 
 .control

@@ -12,10 +12,12 @@ Rsrc src vin 10k
 * Tracking from the start, so the operating point has no floating node.
 Vsample samp 0 PULSE({vdd} 0 {tstart+ttrack} 2n 2n {thold-2n} {tcyc})
 Rsample samp sample 1k
+Vguard guardin 0 0                       ; passive hold
+Rguard guardin guard 1k
 
 * DEVICE UNDER TEST
 .include cells/washold.spice
-Xdut vdd 0 vin sample vout washold
+Xdut vdd 0 vin sample guard vout washold
 Cload vout 0 5p
 
 .control

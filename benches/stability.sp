@@ -26,7 +26,7 @@ vp3 p3 VSS {vdd}
 vp1b p1b VSS 0
 vp2b p2b VSS 0
 vp3b p3b VSS 0
-xsw VDD VSS wout n1 n2 hold p1 p1b p2 p2b p3 p3b sw3
+xsw VDD VSS wout n1 n2 hold p1 p1b p2 p2b p3 p3b hold VSS VDD sw3
 xtubs n1 n2 VSS sw3tubs                                 ; tub junctions, as placed one level up
 
 * READ BUFFER ON 5 PF

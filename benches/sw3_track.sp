@@ -16,7 +16,7 @@ VP3B p3b 0 0
 
 * SWITCH
 VWIN win 0 PWL(0 0.65 1u 0.65 1.001u 2.65 51u 2.65 51.001u 0.65 101u 0.65)
-Xsw vdd vss win n1 n2 hold p1 p1b p2 p2b p3 p3b sw3
+Xsw vdd vss win n1 n2 hold p1 p1b p2 p2b p3 p3b hold vss vdd sw3
 Xtubs n1 n2 vss sw3tubs
 Berr err 0 V='abs(v(hold) - v(win))'
 

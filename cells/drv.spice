@@ -56,16 +56,48 @@ XCPW P VSS cparasitic c=5f
 XCBWW PB VSS cparasitic c=5f
 .ends drvphase1
 
-.subckt drv VDD VSS SAMPLE P1 P1B P2 P2B P3 P3B
+* G follows GD while both S0 and D0 are low, and is low otherwise. Pass gates
+* and single pull devices make the selection. A three-input NOR in their place
+* stopped the operating point of the drv bench at gmin 1e-18 S.
+.subckt drvguard VDD VSS S0 SB D0 GD G
 
-* INPUT BUFFER
+* H = S0 OR D0
+XTHN D0 SB H VSS sg13_hv_nmos w=0.5u l=0.45u
+XTHP D0 S0 H VDD sg13_hv_pmos w=1u l=0.45u
+XMPH H SB VDD VDD sg13_hv_pmos w=1u l=0.45u
+XIH VDD VSS H HB drvinv
+
+* G = GD AND NOT H
+XTGN GD HB G VSS sg13_hv_nmos w=0.5u l=0.45u
+XTGP GD H G VDD sg13_hv_pmos w=1u l=0.45u
+XMNG G H VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCH H VSS cparasitic c=2f
+XCG G VSS cparasitic c=2f
+.ends drvguard
+
+.subckt drv VDD VSS SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB
+
+* INPUT BUFFERS
 XIN1 VDD VSS SAMPLE SB drvinv
-XIN2 VDD VSS SB D3 drvinv
+XIN2 VDD VSS SB S0 drvinv
+XING1 VDD VSS GUARD GB drvinv
+XING2 VDD VSS GB GD drvinv
 XCSAMPLE SAMPLE VSS cparasitic c=5f
+XCGUARD GUARD VSS cparasitic c=5f
 
 * STAGE DELAYS
+* The chain starts one delay after SAMPLE, so that on the track edge the guard
+* opens that long before stage 3 closes. D0 comes one delay after stage 1.
+XD3 VDD VSS S0 D3 drvdelay
 XD32 VDD VSS D3 D2 drvdelay
 XD21 VDD VSS D2 D1 drvdelay
+XD10 VDD VSS D1 D0 drvdelay
+
+* GUARD PHASE
+* PG is high in hold only, once D0 has fallen, and while GUARD is high. S0 opens
+* the guard on the track edge at once.
+XSEL VDD VSS S0 SB D0 GD G drvguard
+XPHG VDD VSS G PG PGB drvphase
 
 * PHASE PAIRS
 XPH3 VDD VSS D3 P3 P3B drvphase

@@ -25,6 +25,7 @@ Driver
 - **The stage 1 pair skewed by 0.64 ns.** The long starved gates loaded the inverter of the P path. A three-times inverter and a twice-size transmission gate in drvphase1 brought the skew back to 0.15 ns.
 - **Opening edges came out at 0.5 ns and moved with the switch sizes.** Weak 0.6 um output devices into 55 fF of cmim now set them near 1.7 ns, independent of sw3.
 - **The operating point failed in 2 of 30 mismatch samples at gmin = 1e-18.** The hold-side switch nodes float in hold. Every whole-circuit bench now starts in track, so the operating point has no floating node.
+- **A three-input NOR for the guard phase stopped the operating point.** PG was first made as NOR(S0, D0, not GUARD), a static gate with three PMOS in series. The drv bench at tt (schematic, gmin 1e-18 S) then failed its operating point, the transient fallback included ("timestep too small"), while the same deck with an inverter in the NOR's place reached it by gmin stepping. The selection is now made by pass gates and single pull devices in drvguard, and the bench reaches its operating point through the transient fallback with guard_gap at 19.2 ns.
 - **Slow settling looked like static current.** The driver seemed to draw 155 nA because the slow ramp was still moving in the measured window. The windows were moved well after each edge.
 
 Buffers

@@ -14,7 +14,7 @@ Efollow FOLLOW 0 N1 0 1
 Vdv WIN FOLLOW 0
 Vn2 N2 FOLLOW 0
 Vhold HOLD FOLLOW 0
-Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B sw3
+Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B HOLD VSS VDD sw3
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ xch hold 0 fakecmim
 .ends fakesw
 
 * washold: 0.1 mV x (1+2 stored) x (1+held) in 100 ms, 0.05 mV x held across the ramp
-.subckt washold VDD VSS VIN SAMPLE VOUT
+.subckt washold VDD VSS VIN SAMPLE GUARD VOUT
 bhold hold VSS v = {0.2+stored*(vdd-0.4)} - 0.3m*min(max(time-10u,0)/0.5u,1)
 + - 0.05m*({held})*min(max(time-12u,0)/20u,1) - 0.1m*({(1+2*stored)*(1+held)})*max(time-11u,0)/0.1
 bn1 n1 VSS v = {0.2+stored*(vdd-0.4)} + 20m*max(time-11u,0)/0.1
