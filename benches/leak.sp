@@ -74,37 +74,37 @@ option gmin=1e-18 abstol=1e-18 reltol=1e-6 vntol=1e-9
 * The capacitors are open at the operating point, but the 55 mOhm in series
 * with each cmim turns round-off into several fA on its node. Raise it for the op.
 * The names are those of the extracted switch, whose devices Magic numbers:
-* x2 is C0 on N1, x0 C0 on N2 and x9 CH. A redrawn sw3 can renumber them.
-alter @r.xs1l.x2.r1[resistance]=1e9
+* x3 is C0 on N1, x0 C0 on N2 and x8 CH. A redrawn sw3 can renumber them.
+alter @r.xs1l.x3.r1[resistance]=1e9
 alter @r.xs1l.x0.r1[resistance]=1e9
-alter @r.xs1l.x9.r1[resistance]=1e9
-alter @r.xs1h.x2.r1[resistance]=1e9
+alter @r.xs1l.x8.r1[resistance]=1e9
+alter @r.xs1h.x3.r1[resistance]=1e9
 alter @r.xs1h.x0.r1[resistance]=1e9
-alter @r.xs1h.x9.r1[resistance]=1e9
-alter @r.xg2lm.x2.r1[resistance]=1e9
+alter @r.xs1h.x8.r1[resistance]=1e9
+alter @r.xg2lm.x3.r1[resistance]=1e9
 alter @r.xg2lm.x0.r1[resistance]=1e9
-alter @r.xg2lm.x9.r1[resistance]=1e9
-alter @r.xg2lp.x2.r1[resistance]=1e9
+alter @r.xg2lm.x8.r1[resistance]=1e9
+alter @r.xg2lp.x3.r1[resistance]=1e9
 alter @r.xg2lp.x0.r1[resistance]=1e9
-alter @r.xg2lp.x9.r1[resistance]=1e9
-alter @r.xg2hm.x2.r1[resistance]=1e9
+alter @r.xg2lp.x8.r1[resistance]=1e9
+alter @r.xg2hm.x3.r1[resistance]=1e9
 alter @r.xg2hm.x0.r1[resistance]=1e9
-alter @r.xg2hm.x9.r1[resistance]=1e9
-alter @r.xg2hp.x2.r1[resistance]=1e9
+alter @r.xg2hm.x8.r1[resistance]=1e9
+alter @r.xg2hp.x3.r1[resistance]=1e9
 alter @r.xg2hp.x0.r1[resistance]=1e9
-alter @r.xg2hp.x9.r1[resistance]=1e9
-alter @r.xg3lm.x2.r1[resistance]=1e9
+alter @r.xg2hp.x8.r1[resistance]=1e9
+alter @r.xg3lm.x3.r1[resistance]=1e9
 alter @r.xg3lm.x0.r1[resistance]=1e9
-alter @r.xg3lm.x9.r1[resistance]=1e9
-alter @r.xg3lp.x2.r1[resistance]=1e9
+alter @r.xg3lm.x8.r1[resistance]=1e9
+alter @r.xg3lp.x3.r1[resistance]=1e9
 alter @r.xg3lp.x0.r1[resistance]=1e9
-alter @r.xg3lp.x9.r1[resistance]=1e9
-alter @r.xg3hm.x2.r1[resistance]=1e9
+alter @r.xg3lp.x8.r1[resistance]=1e9
+alter @r.xg3hm.x3.r1[resistance]=1e9
 alter @r.xg3hm.x0.r1[resistance]=1e9
-alter @r.xg3hm.x9.r1[resistance]=1e9
-alter @r.xg3hp.x2.r1[resistance]=1e9
+alter @r.xg3hm.x8.r1[resistance]=1e9
+alter @r.xg3hp.x3.r1[resistance]=1e9
 alter @r.xg3hp.x0.r1[resistance]=1e9
-alter @r.xg3hp.x9.r1[resistance]=1e9
+alter @r.xg3hp.x8.r1[resistance]=1e9
 
 op
 

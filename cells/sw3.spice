@@ -32,10 +32,10 @@ XMP3D HOLD P3 HOLD N2 sg13_hv_pmos w=0.15u l=2u ad=0.0285p pd=0.53u as=0.051p ps
 * ties to VOUT. Each sits in the tub of the node that it drives, so VG enters
 * the N2 tub only. SG2 shares an N2 diffusion with the stage 2 dummy at the end
 * of stage 3's row, and SG1 an N1 diffusion with the stage 1 dummy.
-XMNG2 VG PG N2 N2 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u    ; SG2, settles 2 pF in under 1 us
-XMPG2 VG PGB N2 N2 sg13_hv_pmos w=0.15u l=0.45u ad=0.051p pd=0.98u as=0.0285p ps=0.53u ; SG2, minimum width for its GIDL in passive hold
-XMNG1 N2 PG N1 N1 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u    ; SG1, as SG2
-XMPG1 N2 PGB N1 N1 sg13_hv_pmos w=0.15u l=0.45u ad=0.051p pd=0.98u as=0.0285p ps=0.53u ; SG1, minimum width, adds to stage 2's GIDL
+XMNG2 VG PG N2 N2 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u     ; SG2, the width of the dummy beside it
+XMPG2 VG PGB N2 N2 sg13_hv_pmos w=0.15u l=0.45u ad=0.1005p pd=1.34u as=0.0563p ps=0.71u ; SG2, minimum width for its GIDL in passive hold
+XMNG1 N2 PG N1 N1 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u     ; SG1, as SG2
+XMPG1 N2 PGB N1 N1 sg13_hv_pmos w=0.15u l=0.45u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u ; SG1, minimum width, adds to stage 2's GIDL
 
 * C0 AND CH
 * N2 gets the larger C0 because its drift reaches HOLD through stage 3 alone.

@@ -102,10 +102,10 @@ drc off
 # 1.24 um inside the nBuLay (nmosi.b); the PMOS rows are in the top ring.
 set y0 6.0
 set x1 9.0
-set w1 5.74
+set w1 6.57
 set h1 4.0
 set x2 [expr {$x1 + $w1 + 3.2}]
-set w2 11.34
+set w2 12.17
 set h2 3.7
 set yn1 [expr {$y0 + 1.54}]
 set yp1 [expr {$y0 + 3.23}]
@@ -114,7 +114,7 @@ set yp2 [expr {$y0 + 2.93}]
 set low [expr {$y0 + 2.0}]
 set high [expr {$y0 + 2.6}]
 set top 10.5
-set bus [dict create P1 5.75 P1B 5.2 P2 4.65 P2B 4.1 P3 3.55 P3B 3.0]
+set bus [dict create P1 5.75 P1B 5.2 P2 4.65 P2B 4.1 P3 3.55 P3B 3.0 PG 2.45 PGB 1.9]
 
 # CAPACITORS
 # Bottom plates on VSS, top plates reached from below through a TopMetal1 tab.
@@ -148,42 +148,47 @@ metal m2 4.5 7.32 7.035 7.52
 pin WIN m2 4.5 7.32 5.0 7.52
 
 # N1 TUB
-# Stage 2 with the stage 1 dummies. The NMOS pair keeps separate diffusions,
-# because the wide switch's contact would crowd the dummy's gate contact.
+# Stage 2 with the stage 1 dummies and SG1. The stage 2 NMOS keeps its own
+# diffusion, because its wide contact would crowd the gate contact beside it.
 tub $x1 $y0 $w1 $h1 2.46
 tap p [expr {$x1 + 1.31}] [expr {$yn1 - 0.17}] [expr {$x1 + 1.61}] [expr {$yn1 + 0.17}]
-fet sg13_hv_nmos xmn1d [expr {$x1 + 2.505}] $yn1 0.3 0.45 bottom
-fet sg13_hv_nmos xmn2 [expr {$x1 + 3.935}] $yn1 0.6 0.45 bottom
+fet sg13_hv_nmos xmng1 [expr {$x1 + 2.505}] $yn1 0.3 0.45 bottom
+fet sg13_hv_nmos xmn1d [expr {$x1 + 3.335}] $yn1 0.3 0.45 bottom
+fet sg13_hv_nmos xmn2 [expr {$x1 + 4.765}] $yn1 0.6 0.45 bottom
 tap n [expr {$x1 + 0.69}] [expr {$yp1 - 0.08}] [expr {$x1 + 0.99}] [expr {$yp1 + 0.08}]
-fet sg13_hv_pmos xmp1d [expr {$x1 + 1.905}] $yp1 0.15 0.45 top
-fet sg13_hv_pmos xmp2 [expr {$x1 + 2.99}] $yp1 0.3 0.9 top
+fet sg13_hv_pmos xmpg1 [expr {$x1 + 2.505}] $yp1 0.15 0.45 top
+fet sg13_hv_pmos xmp1d [expr {$x1 + 3.395}] $yp1 0.15 0.45 top
+fet sg13_hv_pmos xmp2 [expr {$x1 + 4.48}] $yp1 0.3 0.9 top
 
 # N2 TUB
-# Stage 3 with the stage 2 dummies, each row as one diffusion. The HOLD
-# contact of each stage 3 switch is its dummy's too.
+# SG2, stage 3 and the stage 2 dummies, each row as one diffusion. SG2 ends
+# each row on the side away from HOLD, and the HOLD contact of each stage 3
+# switch is its dummy's too.
 tub $x2 $y0 $w2 $h2 2.16
 tap p [expr {$x2 + 1.31}] [expr {$yn2 - 0.08}] [expr {$x2 + 1.87}] [expr {$yn2 + 0.08}]
-fet sg13_hv_nmos xmn2d [expr {$x2 + 2.715}] $yn2 0.3 0.45 bottom
-fet sg13_hv_nmos xmn3 [expr {$x2 + 4.82}] $yn2 0.3 3 bottom
-fet sg13_hv_nmos xmn3d [expr {$x2 + 8.23}] $yn2 0.15 3 bottom
+fet sg13_hv_nmos xmng2 [expr {$x2 + 2.715}] $yn2 0.3 0.45 bottom
+fet sg13_hv_nmos xmn2d [expr {$x2 + 3.545}] $yn2 0.3 0.45 bottom
+fet sg13_hv_nmos xmn3 [expr {$x2 + 5.65}] $yn2 0.3 3 bottom
+fet sg13_hv_nmos xmn3d [expr {$x2 + 9.06}] $yn2 0.15 3 bottom
 tap n [expr {$x2 + 0.69}] [expr {$yp2 - 0.08}] [expr {$x2 + 0.99}] [expr {$yp2 + 0.08}]
-fet sg13_hv_pmos xmp2d [expr {$x2 + 1.875}] $yp2 0.3 0.45 top
-fet sg13_hv_pmos xmp3 [expr {$x2 + 4.51}] $yp2 0.15 4 top
-fet sg13_hv_pmos xmp3d [expr {$x2 + 7.95}] $yp2 0.15 2 top
+fet sg13_hv_pmos xmpg2 [expr {$x2 + 2.745}] $yp2 0.15 0.45 top
+fet sg13_hv_pmos xmp2d [expr {$x2 + 3.605}] $yp2 0.3 0.45 top
+fet sg13_hv_pmos xmp3 [expr {$x2 + 6.24}] $yp2 0.15 4 top
+fet sg13_hv_pmos xmp3d [expr {$x2 + 9.68}] $yp2 0.15 2 top
 
 # N1
-metal m2 5.8 [expr {$low - 0.1}] [expr {$x1 + 3.7}] [expr {$low + 0.1}]
+# The contacts of both rows line up in columns of metal1.
+metal m2 5.8 [expr {$low - 0.1}] [expr {$x1 + 4.5}] [expr {$low + 0.1}]
 drop 6.03 $yp1 $low
 drop 7.715 $yn1 $low
 metal m1 [expr {$x1 + 0.64}] [expr {$low - 0.11}] [expr {$x1 + 1.04}] $yp1
 via [expr {$x1 + 0.84}] $low 1
 drop [expr {$x1 + 1.46}] $yn1 $low
-drop [expr {$x1 + 1.46}] $yp1 $low 0
-drop [expr {$x1 + 2.09}] $yn1 $low 0
-drop [expr {$x1 + 2.35}] $yp1 $low 0
-via [expr {$x1 + 2.22}] $low 1
-drop [expr {$x1 + 2.92}] $yn1 $low
-drop [expr {$x1 + 3.52}] $yn1 $low
+metal m1 [expr {$x1 + 2.765}] $yn1 [expr {$x1 + 3.105}] $yp1
+via [expr {$x1 + 2.935}] $low 1
+metal m1 [expr {$x1 + 3.595}] $yn1 [expr {$x1 + 3.995}] $yp1
+via [expr {$x1 + 3.795}] $low 1
+drop [expr {$x1 + 4.35}] $yn1 $low
 via 8.4 $low 2
 metal m3 8.3 -2.5 8.5 $low
 pin N1 m2 5.8 [expr {$low - 0.1}] 6.3 [expr {$low + 0.1}]
@@ -191,33 +196,45 @@ pin N1 m2 5.8 [expr {$low - 0.1}] 6.3 [expr {$low + 0.1}]
 # N2
 # The bus steps down between the tubs, so that it stays clear of HOLD in the
 # N2 tub, and leaves in metal3 under the tub for its tab under C02.
-metal m2 [expr {$x1 + 3.5}] [expr {$high - 0.1}] 16.44 [expr {$high + 0.1}]
-metal m2 16.24 [expr {$low - 0.1}] 16.44 [expr {$high + 0.1}]
-metal m2 16.24 [expr {$low - 0.1}] [expr {$x2 + 3.7}] [expr {$low + 0.1}]
-drop [expr {$x1 + 3.63}] $yp1 $high
-drop [expr {$x1 + 4.35}] $yn1 $high
+set step [expr {$x1 + $w1 + 1.5}]
+metal m2 [expr {$x1 + 1.9}] [expr {$high - 0.1}] [expr {$step + 0.2}] [expr {$high + 0.1}]
+metal m2 $step [expr {$low - 0.1}] [expr {$step + 0.2}] [expr {$high + 0.1}]
+metal m2 $step [expr {$low - 0.1}] [expr {$x2 + 4.65}] [expr {$low + 0.1}]
+metal m1 [expr {$x1 + 1.905}] $yn1 [expr {$x1 + 2.245}] $yp1
+via [expr {$x1 + 2.075}] $high 1
+metal m1 [expr {$x1 + 4.965}] $yn1 [expr {$x1 + 5.335}] $yp1
+via [expr {$x1 + 5.15}] $high 1
 metal m1 [expr {$x2 + 0.64}] [expr {$low - 0.11}] [expr {$x2 + 1.04}] $yp2
 via [expr {$x2 + 0.84}] $low 1
 drop [expr {$x2 + 1.46}] $yn2 $low
-drop [expr {$x2 + 1.46}] $yp2 $low 0
-metal m1 [expr {$x2 + 2.135}] $yn2 [expr {$x2 + 2.455}] $yp2
-via [expr {$x2 + 2.295}] $low 1
-drop [expr {$x2 + 3.13}] $yn2 $low
-via [expr {$x2 + 3.55}] $low 2
-metal m3 [expr {$x2 + 3.45}] -2.6 [expr {$x2 + 3.65}] $low
-metal m3 [expr {$x2 + 3.45}] -2.6 29.9 -2.4
+metal m1 [expr {$x2 + 2.975}] $yn2 [expr {$x2 + 3.345}] $yp2
+via [expr {$x2 + 3.16}] $low 1
+metal m1 [expr {$x2 + 3.805}] $yn2 [expr {$x2 + 4.175}] $yp2
+via [expr {$x2 + 3.99}] $low 1
+via [expr {$x2 + 4.5}] $low 2
+metal m3 [expr {$x2 + 4.4}] -2.6 [expr {$x2 + 4.6}] $low
+metal m3 [expr {$x2 + 4.4}] -2.6 29.9 -2.4
 pin N2 m2 [expr {$x1 + 3.5}] [expr {$high - 0.1}] [expr {$x1 + 4.0}] [expr {$high + 0.1}]
+
+# VG
+# It leaves the N2 tub in metal3 below the phase buses, far from HOLD.
+metal m1 [expr {$x2 + 2.145}] $yn2 [expr {$x2 + 2.455}] $yp2
+via [expr {$x2 + 2.3}] $high 1
+metal m2 [expr {$x2 + 1.85}] [expr {$high - 0.15}] [expr {$x2 + 2.45}] [expr {$high + 0.15}]
+via [expr {$x2 + 2.0}] $high 2
+metal m3 [expr {$x2 + 1.9}] 1.2 [expr {$x2 + 2.1}] $high
+pin VG m3 [expr {$x2 + 1.9}] 1.2 [expr {$x2 + 2.1}] 1.6
 
 # HOLD
 # Magic gives a dummy whose drain is its source a single terminal, and
 # ext2spice then sizes the other from the node's metal1. HOLD therefore
 # leaves each contact in metal2 at once, so that the junction it gives the
 # stage 3 dummies stays near the drawn one.
-metal m2 [expr {$x2 + 6.2}] [expr {$high - 0.1}] 60.1 [expr {$high + 0.1}]
-foreach dx {6.51 9.95} { via [expr {$x2 + $dx}] [expr {$yn2 + 0.17}] 1 }
-foreach dx {6.73 9.17} { via [expr {$x2 + $dx}] [expr {$yp2 - 0.17}] 1 }
-metal m2 [expr {$x2 + 6.405}] [expr {$yn2 + 0.02}] [expr {$x2 + 6.835}] [expr {$yp2 - 0.02}]
-metal m2 [expr {$x2 + 9.845}] [expr {$yn2 + 0.02}] [expr {$x2 + 10.055}] [expr {$high + 0.1}]
+metal m2 [expr {$x2 + 7.235}] [expr {$high - 0.1}] 60.1 [expr {$high + 0.1}]
+foreach dx {7.34 10.78} { via [expr {$x2 + $dx}] [expr {$yn2 + 0.17}] 1 }
+foreach dx {8.46 10.9} { via [expr {$x2 + $dx}] [expr {$yp2 - 0.17}] 1 }
+metal m2 [expr {$x2 + 7.235}] [expr {$yn2 + 0.02}] [expr {$x2 + 7.445}] [expr {$high + 0.1}]
+metal m2 [expr {$x2 + 10.675}] [expr {$yn2 + 0.02}] [expr {$x2 + 11.005}] [expr {$yp2 - 0.02}]
 via 60.0 $high 2
 metal m3 59.9 -2.5 60.1 $high
 pin HOLD m2 [expr {$x2 + 10.5}] [expr {$high - 0.1}] [expr {$x2 + 11.0}] [expr {$high + 0.1}]
@@ -236,26 +253,31 @@ foreach x {8.4 29.8 60.0} {
 # PHASES
 # NMOS gates drop in metal1 to their bus, PMOS gates climb over the tub and
 # come down in metal3.
+set reach [expr {$x2 + 10.0}]
 dict for {name y} $bus {
-    metal m2 1.0 [expr {$y - 0.13}] 27.0 [expr {$y + 0.13}]
+    metal m2 1.0 [expr {$y - 0.13}] $reach [expr {$y + 0.13}]
     pin $name m2 1.0 [expr {$y - 0.13}] 1.5 [expr {$y + 0.13}]
 }
 foreach {x pad name} [list 7.3 [expr {$yn1 - 0.52}] P1 \
-        [expr {$x1 + 2.505}] [expr {$yn1 - 0.37}] P1B \
-        [expr {$x1 + 3.935}] [expr {$yn1 - 0.52}] P2 \
-        [expr {$x2 + 2.715}] [expr {$yn2 - 0.37}] P2B \
-        [expr {$x2 + 4.82}] [expr {$yn2 - 0.37}] P3 \
-        [expr {$x2 + 8.23}] [expr {$yn2 - 0.305}] P3B] {
+        [expr {$x1 + 2.505}] [expr {$yn1 - 0.37}] PG \
+        [expr {$x1 + 3.335}] [expr {$yn1 - 0.37}] P1B \
+        [expr {$x1 + 4.765}] [expr {$yn1 - 0.52}] P2 \
+        [expr {$x2 + 2.715}] [expr {$yn2 - 0.37}] PG \
+        [expr {$x2 + 3.545}] [expr {$yn2 - 0.37}] P2B \
+        [expr {$x2 + 5.65}] [expr {$yn2 - 0.37}] P3 \
+        [expr {$x2 + 9.06}] [expr {$yn2 - 0.305}] P3B] {
     set y [dict get $bus $name]
     metal m1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] $pad
     via $x $y 1
 }
 foreach {x pad name} [list 5.36 [expr {$yp1 + 0.305}] P1B \
-        [expr {$x1 + 1.905}] [expr {$yp1 + 0.305}] P1 \
-        [expr {$x1 + 2.99}] [expr {$yp1 + 0.37}] P2B \
-        [expr {$x2 + 1.875}] [expr {$yp2 + 0.37}] P2 \
-        [expr {$x2 + 4.51}] [expr {$yp2 + 0.305}] P3B \
-        [expr {$x2 + 7.95}] [expr {$yp2 + 0.305}] P3] {
+        [expr {$x1 + 2.505}] [expr {$yp1 + 0.305}] PGB \
+        [expr {$x1 + 3.395}] [expr {$yp1 + 0.305}] P1 \
+        [expr {$x1 + 4.48}] [expr {$yp1 + 0.37}] P2B \
+        [expr {$x2 + 2.745}] [expr {$yp2 + 0.305}] PGB \
+        [expr {$x2 + 3.605}] [expr {$yp2 + 0.37}] P2 \
+        [expr {$x2 + 6.24}] [expr {$yp2 + 0.305}] P3B \
+        [expr {$x2 + 9.68}] [expr {$yp2 + 0.305}] P3] {
     set y [dict get $bus $name]
     metal m1 [expr {$x - 0.13}] $pad [expr {$x + 0.13}] [expr {$top + 0.13}]
     stack $x $top 3

@@ -38,6 +38,7 @@ def figures(tmp_path_factory):
                          checks=[("10ms", 10e-3)])
     result, found = run(tmp_path_factory.mktemp("droop"), text)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert "no such device" not in (result.stdout + result.stderr).lower()
     return found
 
 
@@ -81,8 +82,8 @@ def test_a_renamed_cap_leaves_an_error(tmp_path, monkeypatch):
 
 def test_alter_lines_follow_the_one_list():
     assert gen_droop.alter_lines("xw", "washold") == [
-        "alter @r.xw.xsw.x2.r1[resistance]=1k",
+        "alter @r.xw.xsw.x3.r1[resistance]=1k",
         "alter @r.xw.xsw.x0.r1[resistance]=1k",
-        "alter @r.xw.xsw.x9.r1[resistance]=1k",
+        "alter @r.xw.xsw.x8.r1[resistance]=1k",
     ]
     assert gen_droop.START < gen_droop.RAMP_AT

@@ -6,10 +6,11 @@ r1 a m 55m
 c1 m b 1p
 .ends fakecmim
 
+* The caps carry the names that the droop decks alter, those of the extracted sw3.
 .subckt fakesw hold n1 n2
-xc01 n1 0 fakecmim
-xc02 n2 0 fakecmim
-xch hold 0 fakecmim
+x3 n1 0 fakecmim
+x0 n2 0 fakecmim
+x8 hold 0 fakecmim
 .ends fakesw
 
 * washold: 0.1 mV x (1+2 stored) x (1+held) in 100 ms, 0.05 mV x held across the ramp
