@@ -27,10 +27,10 @@ NODES = [("hold", 2.0e-12), ("n1", 0.75e-12), ("n2", 1.25e-12)]
 # CMIM INSTANCES
 # Every cap_cmim on a hold-side node, as its path below the bench's instance of the top
 # cell. sw3 and tgref are simulated from their extracted layouts, where Magic numbers the
-# devices (in sw3 x2 is C0 on N1, x0 C0 on N2, x9 CH; in tgref x0 is its 4 pF), so this
+# devices (in sw3 x3 is C0 on N1, x0 C0 on N2, x8 CH; in tgref x0 is its 4 pF), so this
 # list changes with the drawing. A name that is gone stops the run with an error.
 CMIM = {
-    "washold": ["xsw.x2", "xsw.x0", "xsw.x9"],
+    "washold": ["xsw.x3", "xsw.x0", "xsw.x8"],
     "tghold": ["xsw.x0"],
 }
 
@@ -42,6 +42,12 @@ LABELS = {"t": "tg_mv"}
 
 def alter_lines(instance, cell):
     return [f"alter @r.{instance}.{path}.r1[resistance]=1k" for path in CMIM[cell]]
+
+
+def ports(kind, cell):
+    # GUARD of washold is held low for the passive hold; tghold has no such port.
+    guard = ["guard"] if cell == "washold" else []
+    return ["vdd", "0", f"in{kind}", "sample", *guard, f"out{kind}"]
 
 
 def keep_worst(value, variable):
@@ -73,6 +79,8 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
         f"Vsample samp 0 PWL(0 {{vdd}} {HOLD_AT:.9g} {{vdd}} {{{HOLD_AT:.9g}+2n}} 0 "
         + " ".join(f"{at:.9g} 0" for at in breakpoints) + ")",
         "Rsample samp sample 1k",
+        "Vguard guardin 0 0                       ; passive hold",
+        "Rguard guardin guard 1k",
         "",
         ".include cells/washold.spice",
     ]
@@ -85,7 +93,7 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
             f"V{kind} s{kind} 0 PWL(0 {{0.2+stored*(vdd-0.4)}} {RAMP_AT:.9g} {{0.2+stored*(vdd-0.4)}}"
             f" {RAMP_AT + RAMP:.9g} {{0.2+held*(vdd-0.4)}})",
             f"R{kind} s{kind} in{kind} 10k",
-            f"X{kind} vdd 0 in{kind} sample out{kind} {cell}",
+            f"X{kind} {' '.join(ports(kind, cell))} {cell}",
             f"C{kind} out{kind} 0 5p",
         ]
 
