@@ -6,7 +6,7 @@ RUN ?= build/signoff/washold
 LABEL ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots error-map datasheet-plots
+.PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots error-map datasheet-plots guard-record
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := sw3 tgref
 
@@ -51,6 +51,12 @@ decks:
 # LONG SWEEPS AND RECORDED RUNS
 droop-tol:
 	$(PYTHON) benches/droop_tolerance.py
+
+# Passive and guarded droop side by side up to 3 s at ff_hot, 37 C and 70 C, on the two
+# samples of largest read-buffer offset, outside CI. The record is written even when a run
+# fails, and the make then fails.
+guard-record: layout
+	$(PYTHON) benches/guard_record.py
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings:

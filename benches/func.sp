@@ -3,6 +3,7 @@ washold function: write a pattern, move the input during hold, read it back
 .param vlo=0.2 vhi={vdd-0.2} vmid={vdd/2}
 .param ttrack=80u thold=40u tcyc={ttrack+thold} tstart=5u
 .param tafter={tstart+4*tcyc} tshort=2u tmin=30u
+.param guard=0                          ; 1 holds with the guards closed
 
 * SUPPLY AND SOURCES
 VDD vdd 0 {vdd}
@@ -31,7 +32,7 @@ Vsample samp 0 PWL(0 {vdd}
 + {tafter+50u} 0 {tafter+50u+2n} {vdd} {tafter+50u+tshort} {vdd} {tafter+50u+tshort+2n} 0
 + {tafter+65u} 0 {tafter+65u+2n} {vdd} {tafter+65u+tmin} {vdd} {tafter+65u+tmin+2n} 0 )
 Rsample samp sample 1k
-Vguard guardin 0 0                       ; passive hold
+Vguard guardin 0 {guard*vdd}
 Rguard guardin guard 1k
 
 * DEVICE UNDER TEST
@@ -119,6 +120,34 @@ if b6 > drop
 end
 let inner_drop_mv = 1000*drop
 
+* VOUT AGAINST N2 WHILE TRACKING
+* VOUT has diffusions in the N2 tub, in either mode. While tracking, N2 leads HOLD and
+* VOUT lags it, the other way on a falling step.
+let gapout = abs(v(xdut.n2)-v(vout))
+meas tran c1 max gapout from=5u to=85u
+meas tran c2 max gapout from=125u to=205u
+meas tran c3 max gapout from=245u to=325u
+meas tran c4 max gapout from=365u to=445u
+meas tran c5 max gapout from=485u to=525u
+meas tran c6 max gapout from=550u to=580u
+let vdrop = c1
+if c2 > vdrop
+  let vdrop = c2
+end
+if c3 > vdrop
+  let vdrop = c3
+end
+if c4 > vdrop
+  let vdrop = c4
+end
+if c5 > vdrop
+  let vdrop = c5
+end
+if c6 > vdrop
+  let vdrop = c6
+end
+let vout_drop_mv = 1000*vdrop
+
 * TRACK TIME FOR A FULL-RANGE STEP
 * Cycles 2 and 3 step from one end of the range to the other. The time from the track
 * edge after which VOUT stays within the function limit is the shortest useful pulse.
@@ -142,6 +171,7 @@ let track_min_err_mv = 1000*abs(q2-qin)
 
 echo "err_mv = $&err_mv"
 echo "inner_drop_mv = $&inner_drop_mv"
+echo "vout_drop_mv = $&vout_drop_mv"
 echo "read1_v = $&r1"
 echo "read2_v = $&r2"
 echo "read3_v = $&r3"

@@ -21,6 +21,17 @@ FEED_TO = RAMP_AT + RAMP + 2e-6
 LONG_HOLD = 150e-3
 LONG_GRID = [(LEVELS[0], LEVELS[0]), (LEVELS[0], LEVELS[2]), (LEVELS[2], LEVELS[0])]
 
+# GUARDED HOLD
+# With GUARD high, HOLD sees only the read buffer's offset across stage 3, so the
+# hold-phase input reaches it through its coupling to WIN alone, which grows with the
+# input step and is largest at the ends. The TG's worst input also lies at an end. The
+# middle input is left out, which saves a third of the runs of the mismatch rows.
+GUARD_GRID = [(stored, held) for stored in LEVELS for held in (LEVELS[0], LEVELS[2])]
+GUARD_LONG_HOLD = 1.0
+GUARD_LONG_GRID = [(LEVELS[0], LEVELS[2]), (LEVELS[2], LEVELS[0])]
+GUARD_SOURCE = {False: "Vguard guardin 0 0                       ; passive hold",
+                True: "Vguard guardin 0 {vdd}                   ; guarded hold"}
+
 # nominal capacitance of each washold node, for the net current that its drift stands for
 NODES = [("hold", 2.0e-12), ("n1", 0.75e-12), ("n2", 1.25e-12)]
 
@@ -58,7 +69,7 @@ def keep_least(value, variable):
     return [f"if {value} < ${variable}", f'  set {variable} = "$&{value}"', "end"]
 
 
-def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
+def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=(), guard=False):
     end = START + hold_time
     times = [(f"_{name}", START + at) for name, at in checks] + [("", end)]
     kinds = [("w", "washold")] + ([("t", "tghold")] if with_tg else [])
@@ -79,7 +90,7 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
         f"Vsample samp 0 PWL(0 {{vdd}} {HOLD_AT:.9g} {{vdd}} {{{HOLD_AT:.9g}+2n}} 0 "
         + " ".join(f"{at:.9g} 0" for at in breakpoints) + ")",
         "Rsample samp sample 1k",
-        "Vguard guardin 0 0                       ; passive hold",
+        GUARD_SOURCE[guard],
         "Rguard guardin guard 1k",
         "",
         ".include cells/washold.spice",
@@ -97,7 +108,7 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
             f"C{kind} out{kind} 0 5p",
         ]
 
-    saves = ["v(xw.hold)", "v(xw.n1)", "v(xw.n2)"] + (["v(xt.hold)"] if with_tg else [])
+    saves = ["v(xw.hold)", "v(xw.n1)", "v(xw.n2)"] + (["v(xt.hold)"] if with_tg else []) + (["v(outw)"] if guard else [])
     worst = [f"worst_{kind}{suffix}" for kind, _ in kinds for suffix, _ in times]
     worst += [f"level_{kind}_{name}{suffix}" for kind, _ in kinds for name, _ in LEVELS for suffix, _ in times]
     worst += [f"feed_{kind}" for kind, _ in kinds] + [f"leak_{node}" for node, _ in NODES] + ["inner"]
@@ -172,6 +183,13 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
                     f"let point = {scale}*({kind}1{suffix}-{kind}0)",
                     f'echo "{LABELS.get(kind, figure)}_{point}{suffix} = $&point"',
                 ]
+        if guard:
+            lines += [
+                "let offset = v(outw)-v(xw.hold)",
+                f"meas tran vos find offset at={end:.9g}",
+                "let vos_mv = 1000*vos",
+                f'echo "offset_mv_{point} = $&vos_mv"',
+            ]
         lines.append("destroy all")
 
     lines += [
@@ -217,6 +235,10 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=()):
 
 
 def main():
+    (OUT / "gdroop.sp").write_text(deck("washold guarded droop after 100 ms, guarded washold and the TG reference",
+                                        100e-3, True, "droop_mv", 1000, grid=GUARD_GRID, guard=True))
+    (OUT / "gdroop1s.sp").write_text(deck("washold guarded droop after 1 s, at the points of the largest guarded floor",
+                                          GUARD_LONG_HOLD, False, "droop_mv", 1000, grid=GUARD_LONG_GRID, guard=True))
     (OUT / "droop.sp").write_text(deck("washold droop after 100 ms, washold and the TG reference on one grid",
                                        100e-3, True, "droop_mv", 1000, checks=[("10ms", 10e-3), ("30ms", 30e-3)]))
     (OUT / "droop1s.sp").write_text(deck("washold droop after 1 s on the stored and hold-phase grid",

@@ -38,6 +38,20 @@ vrinj rfb rcut dc 0 ac 0
 irinj VSS rcut dc 0 ac 0
 xcl rout VSS cap_cmim w=57.74u l=57.74u                 ; 5 pF
 
+* READ BUFFER ON 5 PF AND, THROUGH THE CLOSED GUARDS, N1 AND N2
+* The switch is in hold with PG high, as in washold with GUARD high. Its HOLD is the
+* buffer's input and its VG the buffer's output.
+vgin gin_src VSS dc 1.65
+xgrin gin_src gin_in VSS rppd w=1u l=38u
+xgbuf VDD VSS NB PB NC PC gin_in gfb gout rbuf
+vgsense gcut gout dc 0
+vginj gfb gcut dc 0 ac 0
+igin VSS gcut dc 0 ac 0
+xgcl gout VSS cap_cmim w=57.74u l=57.74u                ; 5 pF
+vgwin gwin VSS dc 1.65
+xgsw VDD VSS gwin gn1 gn2 gin_in VSS VDD VSS VDD VSS VDD gout VDD VSS sw3
+xgtubs gn1 gn2 VSS sw3tubs
+
 .control
 set num_threads=1
 op
@@ -49,12 +63,16 @@ set wpm = 1000
 set rpm = 1000
 set wugf = 1e12
 set rugf = 1e12
+set gpm = 1000
+set gugf = 1e12
 
 * Only one injection source may be on in each run. Both buffers share the
 * bias rails, so a source left on shows up in the other loop.
 foreach level 0.2 $middle $top
   alter vwin dc = $level
   alter vrin dc = $level
+  alter vgin dc = $level
+  alter vgwin dc = $level
 
   * WRITE BUFFER
   alter @vwinj[acmag] = 1
@@ -103,14 +121,41 @@ foreach level 0.2 $middle $top
     set rugf = $&ugf
   end
   alter @irinj[acmag] = 0
+
+  * READ BUFFER, GUARDS CLOSED
+  alter @vginj[acmag] = 1
+  alter @igin[acmag] = 0
+  ac dec 40 1 1g
+  set vplot = $curplot
+  alter @vginj[acmag] = 0
+  alter @igin[acmag] = 1
+  ac dec 40 1 1g
+  let tv = -{$vplot}.v(gout) / {$vplot}.v(gfb)
+  let ti = i(vgsense) / (-i(vginj))
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac ugf when loop_db = 0 fall = 1
+  meas ac phase find loop_deg at = ugf
+  let pm = 180 + phase
+  if pm < $gpm
+    set gpm = $&pm
+  end
+  if ugf < $gugf
+    set gugf = $&ugf
+  end
+  alter @igin[acmag] = 0
 end
 
 let wugf_khz = $wugf / 1e3
 let rugf_khz = $rugf / 1e3
+let gugf_khz = $gugf / 1e3
 echo "wbuf_pm_deg = $wpm"
 echo "rbuf_pm_deg = $rpm"
 echo "wbuf_ugf_khz = $&wugf_khz"
 echo "rbuf_ugf_khz = $&rugf_khz"
+echo "rbuf_guard_pm_deg = $gpm"
+echo "rbuf_guard_ugf_khz = $&gugf_khz"
 .endc
 
 .end

@@ -87,3 +87,35 @@ def test_alter_lines_follow_the_one_list():
         "alter @r.xw.xsw.x8.r1[resistance]=1k",
     ]
     assert gen_droop.START < gen_droop.RAMP_AT
+
+
+# GUARDED DECKS
+@pytest.fixture(scope="module")
+def guarded(tmp_path_factory):
+    text = gen_droop.deck("guarded droop measurement on stand-in cells", 100e-3, True, "droop_mv", 1000,
+                          grid=gen_droop.GUARD_GRID, guard=True)
+    assert "Vguard guardin 0 {vdd}" in text
+    result, found = run(tmp_path_factory.mktemp("guarded"), text)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return found
+
+
+def test_guarded_grid_keeps_both_ends_of_the_input(guarded):
+    points = {name[len("droop_mv_"):] for name in guarded if name.startswith("droop_mv_")}
+    assert points == {f"{stored}_{held}" for stored in LEVELS for held in ("lo", "hi")}
+    assert guarded["droop_mv"] == pytest.approx(washold_mv(1, 1), rel=1e-4)
+
+
+def test_guarded_ratio_level_by_level(guarded):
+    ratios = [tg_mv(level, 0) / washold_mv(level, 1) for level in LEVELS.values()]
+    assert guarded["tg_ratio_level"] == pytest.approx(min(ratios), rel=1e-4)
+
+
+def test_guarded_deck_prints_the_offset_of_each_point(guarded):
+    # The stand-in's VOUT sits at 0 V, so the offset reads minus the held level.
+    assert guarded["offset_mv_hi_lo"] == pytest.approx(-1000 * (0.2 + 2.9) + 0.3 + washold_mv(1, 0), rel=1e-5)
+
+
+def test_passive_decks_keep_guard_low():
+    for name in ("droop.sp", "droop1s.sp", "longhold.sp"):
+        assert "Vguard guardin 0 0 " in (ROOT / "benches" / name).read_text(), name
