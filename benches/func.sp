@@ -40,6 +40,11 @@ Rguard guardin guard 1k
 Xdut vdd 0 vin sample guard vout washold
 Cload vout 0 5p
 
+* At fs with GUARD low and every HV PMOS of sw3 on the kit's default overlap, the operating
+* point failed gmin and source stepping on the N1 tub diode. A guess at the input's level
+* on the hold side lets it converge.
+.nodeset v(xdut.n1)=0.2 v(xdut.n2)=0.2 v(xdut.hold)=0.2 v(vout)=0.2
+
 .control
 set num_threads=1
 * A tight charge tolerance keeps the step control on the tub diodes, which turn on

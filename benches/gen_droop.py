@@ -27,6 +27,11 @@ LONG_GRID = [(LEVELS[0], LEVELS[0]), (LEVELS[0], LEVELS[2]), (LEVELS[2], LEVELS[
 # input step and is largest at the ends. The TG's worst input also lies at an end. The
 # middle input is left out, which saves a third of the runs of the mismatch rows.
 GUARD_GRID = [(stored, held) for stored in LEVELS for held in (LEVELS[0], LEVELS[2])]
+
+# The 1 s deck runs the two points where the guarded floor is largest. Over 30 samples at
+# ff_hot and 70 C the gdroop bench gave about 15 uV per mV of offset at a stored 0.2 V,
+# 6 uV at VDD-0.2 V and 2 uV at mid-range after 100 ms. The worst point of every sample
+# lay at 0.2 V or VDD-0.2 V, and the hold-phase input moved it little.
 GUARD_LONG_HOLD = 1.0
 GUARD_LONG_GRID = [(LEVELS[0], LEVELS[2]), (LEVELS[2], LEVELS[0])]
 GUARD_SOURCE = {False: "Vguard guardin 0 0                       ; passive hold",

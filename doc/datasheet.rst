@@ -86,6 +86,12 @@ Every figure in this datasheet names the run that made it, from this table.
    * - R2
      - ``make error-map`` on a clean checkout of commit ecb6cf1, which runs ``signoff sim signoff/washold.toml model --corner tt,ss_cold,ff_hot,sf,fs --at temp=37,70 --samples 0 -j 4`` and solves the model on each folder. Its netlists are those of R1, since 6aca9df adds only the record of this run. The record is doc/records/error_map.txt.
      - 22:25 to 22:31 UTC, 24 December 2026
+   * - R3
+     - ``signoff sim signoff/washold.toml BENCH`` for gdroop, gdroop1s, gtoggle, func and stability, one bench at a time and at most two runs at once, on commit cf4fd7d of the guarded hold (func at fs with the nodeset of the next commit). sw3 and tgref come from the guard layout, extracted by ``make layout``. layout/extract.tcl at this commit still writes pre_layout=0 on every device, so pre_layout=0 was deleted by hand from every sg13_hv_pmos of both netlists in build/pex, which puts them on the kit's default overlap. The far ends of the shorted dummies are at zero area, as extracted. Every other block is simulated from its schematic.
+     - 01:50 to 03:10 UTC, 25 December 2026
+   * - R4
+     - The model bench at ff_hot and 70 C on the netlists of R3, run by hand from build/ with a copy of benches/model in which stage1.sp to stage3.sp tie VG to FOLLOW, the copy of the swept node, in place of HOLD, and stage1.sp uses ngspice's default gmin stepping. The committed stage decks fall back to a transient operating point on the guard netlist, which voids the model bench (see Open rows).
+     - 02:55 UTC, 25 December 2026
 
 Figures
 -------
@@ -451,6 +457,102 @@ Droop after 1 s
 
 The locked row droop_1s_37c is judged on the transistors by the droop1s bench, 28.5 uV at ff_hot in R1, on its own 3 x 3 grid. The model's worst at 37 C, 58.9 uV at ff_hot, lies at a stored 0.2 V, where HOLD rises instead of falling, the direction in which stage 1 pumps N1 at 70 C. Above that row the map at 37 C changes by up to 18.7 uV from one stored level to the next at ff_hot (+2.2 uV at 3.2 V, -16.5 uV at 3.4 V) and by up to 7.2 uV at the other corners, while it moves by at most 2.6 uV with the hold-phase input. At 37 C the N2 tub draws about 6 fA, 54 to 64 times less than at 70 C, and stage 3 passes 0.08 fA to 0.8 fA at a difference of 20 mV (R2). We take the jumps to come from tables that do not resolve currents that small from one level to the next, but have not tested that. The same run checks the model at 37 C only loosely. After 100 ms the model's worst at k = 3 is 0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV of the transistors, 2.5 to 15 times lower, and the agreement stays at 0.017 to 0.060 only because both lie far under its floor of 50 uV (R2). After 1 s the model's worst, 58.9 uV, is about twice the 28.5 uV of the droop1s bench. At 37 C the map therefore gives the order of the droop, and neither its shape nor a figure to sign off. The map at 70 C runs far beyond the longest hold of 150 ms, since the inner nodes part by more than our 200 mV after about 200 ms, and shows the trend only: the N2 tub pulls the whole chain down, least at a stored 0.2 V where stage 1 pumps against it.
 
+Guarded hold
+------------
+
+With GUARD high the driver closes two guard switches in hold, once stage 1 has opened. SG2 joins VOUT to N2 and SG1 joins N2 to N1, so N1 and N2 sit at VOUT, which is HOLD plus the read buffer's offset Vos. Stage 3 and every junction on HOLD then see only Vos, and HOLD drifts linearly:
+
+.. math::
+
+   \Delta V_{HOLD} = \frac{(G_3 + G_j) \, V_{os} \, t}{C_{HOLD}}
+
+Here G3 is the conductance of stage 3 near zero bias, Gj that of the junctions on HOLD in the N2 tub, and C_HOLD about 2.3 pF with the read buffer's input. The read buffer supplies stage 1's leakage and both tub currents. On the track edge the guard opens before stage 3 closes (guard_gap). GUARD low gives the passive hold of the specification, in which every locked row is judged.
+
+The guarded droop follows Vos and G3, so the rows that depend on them run 30 mismatch samples at ff_hot, where stage 3 conducts most. A run without mismatch has only the systematic offset, 0.02 mV to 0.09 mV at ff_hot, and reads many times too small. Over the 30 samples at ff_hot and 70 C the droop after 100 ms is about 15 uV per mV of offset at a stored 0.2 V, 6 uV at VDD-0.2 V and 2 uV at mid-range (gdroop, R3). At 0.2 V that makes G3 + Gj about 0.35 pS. VOUT - HOLD in these samples has a sigma of about 1.0 mV at 0.2 V and reaches 2.93 mV, about twice the 1.49 mV sigma of the offset_sigma row, so three sigma of that row would give about 68 uV after 100 ms and 0.67 mV after 1 s.
+
+Rows of our own for the guarded hold, from R3. Where the row names no seeds, worst is over the five corners without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 20 12 6
+
+   * - row
+     - limit
+     - worst
+     - where
+     - from
+     - run
+   * - guarded droop after 100 ms over stored 0.2 V, mid and VDD-0.2 V by hold-phase input at both ends (guard_droop)
+     - at most 0.1 mV
+     - 1.15 uV
+     - ff_hot, 70 C
+     - layout
+     - R3
+   * - guard_droop over 30 samples at ff_hot (guard_droop_mismatch)
+     - at most 0.1 mV
+     - 43.6 uV
+     - ff_hot, 70 C, sample 30
+     - layout
+     - R3
+   * - guarded droop after 1 s at the two points of the largest floor, 30 samples (guard_droop_1s)
+     - at most 1 mV
+     - 0.440 mV
+     - ff_hot, 70 C, sample 30
+     - layout
+     - R3
+   * - the same at 37 C (guard_droop_1s_37c, stretch)
+     - at most 0.2 mV
+     - 0.205 mV, missed
+     - ff_hot, 37 C, sample 30
+     - layout
+     - R3
+   * - TG over guarded droop at each stored level, smallest level (guard_ratio_level)
+     - at least 10
+     - 644
+     - ff_hot, 70 C
+     - layout
+     - R3
+   * - guard_ratio_level over 30 samples at ff_hot (guard_ratio_level_mismatch)
+     - at least 10
+     - 40.6
+     - ff_hot, 70 C, sample 11
+     - layout
+     - R3
+   * - step on HOLD when GUARD rises or falls after a passive hold of 150 ms (guard_toggle)
+     - at most 50 uV
+     - 26.9 uV
+     - fs, 70 C
+     - layout
+     - R3
+   * - written level against read level with GUARD high (function_guard)
+     - at most 5 mV
+     - 0.366 mV
+     - fs
+     - layout
+     - R3
+   * - largest abs(N2 - VOUT) while tracking full-range steps, both modes (vout_drop)
+     - at most 300 mV
+     - 663 mV, missed
+     - ff_hot
+     - layout
+     - R3
+   * - read-buffer phase margin with the guards closed (rbuf_guard_pm)
+     - at least 45 deg
+     - 57.2 deg
+     - ff_hot
+     - layout
+     - R3
+
+Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
+
+The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. On the pre-guard netlist (extracted switch at pre_layout=0, ff_hot, 70 C) it gave 32.2 uV and 322 uV. In R4 it gives 68.6 uV after 100 ms and 687 uV after 1 s, against the 68 uV that the slope of the transistors gives at 4.47 mV. The stage tables of R4 at 37 C did not converge, so the model gives no guarded figure at 37 C. The transistors give 0.205 mV after 1 s at 37 C for an offset of 2.87 mV, 0.47 of the 0.440 mV at 70 C for 2.93 mV.
+
+The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay.
+
+.. figure:: plots/guard_time.png
+
+   Droop against hold time at ff_hot and 70 C from the model, passive (k = 3), guarded at three sigma of offset and the TG reference, each at its worst point after 100 ms. Made from R4.
+
 Pedestal
 --------
 
@@ -508,5 +610,12 @@ In R1 signoff judges every row of washold, sw3 and tgref met, and its verdict is
 
 - The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. Neither drawn cell has an LU.b or wide-line spacing violation in R1.
 - tg_ratio_level, a stretch row of our own, misses at 4.37 (ff_hot) to 9.07 (ss_cold) in R1 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made.
+
+The guarded hold adds two more items to signoff/pending, from R3:
+
+- vout_drop, a row of our own, misses at 620 mV (ss_cold) to 663 mV (ff_hot) against 300 mV in both modes. On the falling full-range steps N2 leads HOLD down while the read buffer slews VOUT after it, so a diffusion of VOUT in the N2 tub is forward biased. No fix has been tried.
+- guard_droop_1s_37c, a stretch row of our own, misses at 0.205 mV against 0.2 mV, at a stored 0.2 V in the sample of largest offset (2.87 mV).
+
+On the guard netlist the model bench stops. Its stage decks tie VG to HOLD, and the first point of some sweeps then reaches only a transient operating point, which voids the run. This also puts the off current of SG2 into HOLD's table. R4 shows that tying VG to the copy of the swept node converges at 70 C, with stage 1 on default gmin stepping, but not at 37 C. Until the decks are changed, model_agreement has no value on the guard netlist.
 
 The model predicts that two stages would beat three (see Stages from one to four). No two-stage switch has been drawn or simulated, so that prediction is unchecked.

@@ -54,6 +54,10 @@ Benches
 - **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
 - **The function bench stopped under the planted fast stage 1 edge.** With the switch extracted with its measured dummy areas, the faulted washold kicked N1 below ground, and ngspice stopped with "timestep too small" on the tub diode of N1 at tt and ss_cold. The fault then went uncaught, although inner_drop read 821 mV to 918 mV at the other three corners. The bench now runs with chgtol = 1e-16, and the faulted run reads 824 mV at tt and 730 mV at ss_cold (signoff sim on a patched copy). At tt the figures of the real design moved by at most 3 uV.
 - **The 1 s row at ff_hot and 37 C passes only with the models of a drawn device.** The first cut read 1680 uV there, on the schematic. The kit's HV models take pre_layout=0 for an extracted device, which shortens the gate overlap by 10 nm and drops their estimate of the fringe capacitance. With it, N1 at a stored 0.2 V rises by 0.19 V in 1 s instead of 0.39 V, and the droop falls to 28.7 uV (droop1s bench, ff_hot, signoff sim of the extracted switch). An extracted sw3 written without pre_layout=0 read 1668 uV in a whole run. The row is met on the drawn switch, and its margin rests on that 10 nm.
+- **The guarded droop of an offset bench seed belongs to another read buffer.** The kit draws mismatch in the order of the instances, so one seed gives a different read buffer in each netlist. Seed 29 gives +3.54 mV in the offset bench at 0.2 V and +0.33 mV as VOUT - HOLD of washold in track, at ff_hot and 70 C (one operating point of washold with seed 29's header from the offset bench, the extracted switch). The guard record therefore chooses its two samples by the offset measured in its own netlist, and the gdroop deck prints the offset of each grid point beside its droop.
+- **The hold edge sets the cost of a droop run.** In one guarded washold point at ff_hot and 70 C (gdroop deck, washold alone), about 2,900 of 3,050 time points and 6.3 s of 6.5 s fall within 0.6 us of the hold edge, at reltol 1e-5 and chgtol 1e-17, and the 100 ms of hold cost under 0.3 s. The droop bench at ff_hot took 76 s before the guards (pre_layout=0) and 140 s with the guard driver's two more delay cells and guard phase (default overlap on the HV PMOS), each a signoff sim of one run. reltol 1e-4 halves the edge, but the droop bench needed 1e-5 to pass all 30 samples. Looser tolerances for the edge alone, switched back with stop and resume, stopped with "Too many iterations without convergence", so the guarded decks keep the options of the droop decks.
+- **VOUT and N2 part by 663 mV while tracking.** The func bench at ff_hot reads vout_drop_mv = 662.6 with GUARD low and 662.6 with GUARD high (signoff sim, extracted switch). The largest difference comes on the falling full-range step of the third cycle, 0.55 V (GUARD low) and 0.60 V (GUARD high) on the falling step of the 30 us pulse, and 0.43 V on the rising full-range step. While tracking, N2 leads HOLD and the read buffer slews VOUT after it, and VOUT's diffusions sit in the N2 tub in either mode, so one of them is forward biased by this much. On the falling step VOUT stood 0.66 V above N2, which forward-biases VOUT's P+ in the N2 ring, and on the rising step N2 stood 0.43 V above VOUT (signed rerun of the same deck at ff_hot, GUARD low). Nothing is fixed in the benches, and the row vout_drop stands in signoff/pending.
+- **The function bench lost its operating point at fs with GUARD low.** With every sg13_hv_pmos of the extracted sw3 on the kit's default overlap, gmin and source stepping failed on the N1 tub diode and the transient fallback stopped with "timestep too small" (signoff sim at fs, and again with pre_layout removed from every device). The same deck on the netlist with pre_layout=0 converged, and with GUARD high it reached a point only through the transient fallback, which gave err_mv 0.3778 against 0.3656 from a settled point. A nodeset of 0.2 V on N1, N2, HOLD and VOUT, the input's level at the start, now lets gmin stepping converge at fs in both modes. At tt every figure stayed within 2 uV.
 
 Model
 -----

@@ -78,9 +78,10 @@ The project needs these tools on the machine: ngspice and Magic with the IHP SG1
 | `make test` | pytest on the project's scripts, then `signoff run` whole on each configuration in signoff/ (the test command that CI calls) |
 | `make layout` | draws sw3 and tgref with Magic from layout/sw3.tcl and layout/tgref.tcl into build/gds, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
 | `make plots` | writes doc/plots/sw3_layout.png and doc/plots/tgref_layout.png from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
-| `make decks` | writes benches/droop.sp, benches/droop1s.sp and benches/longhold.sp from benches/gen_droop.py |
+| `make decks` | writes benches/droop.sp, benches/droop1s.sp, benches/longhold.sp and the guarded benches/gdroop.sp and benches/gdroop1s.sp from benches/gen_droop.py |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges from benches/crossings.toml, outside CI, and records every figure in doc/records/crossings.txt |
 | `make droop-tol` | reruns the droop bench with reltol and abstol ten times tighter at tt and ff_hot and records the change in doc/records/droop_tolerance.txt |
+| `make guard-record` | runs passive and guarded droop side by side up to 3 s at ff_hot, 37 C and 70 C, outside CI, on the two mismatch samples of largest read-buffer offset, and records them with the hold time where the guard starts to pay in doc/records/guard_hold.txt (failed runs too) |
 | `make error-map` | solves the model's droop after 1 s over the stored and hold-phase grid at 37 C and 70 C at every corner, outside CI, from a fresh run of the model bench, and records the worst of each run and the worst corner's map in doc/records/error_map.txt (failed runs too) and every point in build/error_map.csv |
 | `make datasheet-plots RUN=... LABEL=...` | writes the plots of doc/datasheet.rst into doc/plots with model/plots.py from the run folder RUN (default build/signoff/washold) and build/error_map.csv, with LABEL naming the run in each title |
 
