@@ -547,7 +547,7 @@ Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 
 
 The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. On the pre-guard netlist (extracted switch at pre_layout=0, ff_hot, 70 C) it gave 32.2 uV and 322 uV. In R4 it gives 68.6 uV after 100 ms and 687 uV after 1 s, against the 68 uV that the slope of the transistors gives at 4.47 mV. The stage tables of R4 at 37 C did not converge, so the model gives no guarded figure at 37 C. The transistors give 0.205 mV after 1 s at 37 C for an offset of 2.87 mV, 0.47 of the 0.440 mV at 70 C for 2.93 mV.
 
-The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay.
+The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay. Its run at commit 2eec97d, on the netlists of R3, finds that the guard pays at or before 0.1 s at 70 C at both levels in both samples, and from about 0.36 s at 37 C. The latest case is a stored 0.2 V in the sample of positive offset (2.87 mV at 37 C), where the passive droop after 0.1 s is only 9.8 uV against 20.0 uV guarded. After 3 s at 70 C the guarded droop is at most 1.32 mV, against 11.2 mV to 37.2 mV passive. In R4 the model's curves cross near 14 ms at ff_hot and 70 C, with three sigma of offset.
 
 .. figure:: plots/guard_time.png
 
@@ -568,7 +568,7 @@ The read noise is an estimate from .noise, because ngspice has no periodic noise
 Plots
 -----
 
-The four plots of curves are made by ``make datasheet-plots`` (model/plots.py) from one run folder and from the table that ``make error-map`` leaves in build/error_map.csv, and each title names its run. The pictures of the layouts come from ``make plots``.
+The plots of curves are made by ``make datasheet-plots`` (model/plots.py) from one run folder and from the table that ``make error-map`` leaves in build/error_map.csv, and each title names its run. The plot of the guarded hold is in the section of that name. The pictures of the layouts come from ``make plots``.
 
 .. figure:: plots/droop_time.png
 
