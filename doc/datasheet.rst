@@ -32,6 +32,9 @@ Ports
    * - SAMPLE
      - input
      - CMOS levels. High tracks and low holds. A track pulse must last at least 30 us.
+   * - GUARD
+     - input
+     - CMOS levels. Low holds passively, the mode that every figure of this datasheet describes. High joins N2 and N1 to VOUT through the guard switches during hold. A change while tracking takes effect at the next hold.
    * - VOUT
      - output
      - held voltage, into up to 5 pF

@@ -87,7 +87,7 @@ Layout
 - **Magic gave a stage 3 dummy a false junction on HOLD.** The first clean layout gave tg_ratio = 6.28 at ss_cold on the extracted switch (droop 0.116 mV, droop bench at 70 C). Magic extracts a dummy whose source is its drain with one terminal, and ext2spice sizes the other from the node's whole diffusion and metal1, so XMP3D carried as = 1.445 um2 of HOLD in the N2 well, about six times the drawn diffusion. HOLD now leaves each contact in Metal2 at once, which brought the false area to 0.418 um2 and the ratio to 8.91. The remainder costs about 0.016 mV, an estimate from hand-edited netlists.
 - **The top plates of C0 on N2 and CH coupled by 1.83 fF.** HOLD followed the 27 mV sag of N2 by about 24 uV. A grounded TopMetal1 strip now lies between the two plates, with CH moved by 2.32 um. The coupling is 0.27 fF, and tg_ratio on the extracted switch is 11.24 at ss_cold (droop 0.0647 mV).
 - **The extracted tgref carried the same false junction, 40 times its N+ on HOLD.** Magic gave the NMOS dummy of tgref as = 6.42 um2 of HOLD to the substrate, taken from the Metal1 of HOLD, where the devices' own records hold 0.16 um2 of N+. This would have overstated the TG droop and flattered tg_ratio, so the benches simulated tgref's schematic. layout/extract.tcl now extracts both drawn cells with the sign-off settings (flat, capacitance only, every coupling kept). In the record of each shorted dummy it puts the measured terminal first and gives its empty twin an explicit zero, because the kit's models replace both areas with their own estimate when as is zero. It also writes pre_layout=0 on every transistor, as signoff does for its own extraction. signoff matches these netlists against the schematics and simulates them through its extracted key. This also removed the 0.418 um2 left on XMP3D in sw3. With both cells extracted this way, the droop bench at 70 C (signoff sim, no mismatch) reads washold 0.0436 mV and tg_ratio 18.6 at ss_cold, against 0.0647 mV and 11.24 before. Of the TG's 0.811 mV, 0.117 mV is the step across the input ramp, carried by 0.22 fF between WIN and HOLD in its layout. tests/test_extracted.py holds every junction of both netlists under its width times 1 um and checks pre_layout=0.
-- **The guards widened both tubs.** SG1 and SG2 each add a gate and a contact column to both rows of their tub. SG2 ends the N2 tub's rows on the side away from HOLD and shares an N2 contact with the stage 2 dummy, and SG1 shares an N1 contact with the stage 1 dummy. SG1 could not join stage 2's N2 diffusion, whose 0.6 um contact would crowd its gate contact. The heights are unchanged.
+- **The guards widened both tubs.** SG1 and SG2 each add a gate and a contact column to both rows of their tub. SG2 ends the N2 tub's rows on the side away from HOLD and shares an N2 contact with the stage 2 dummy, and SG1 shares an N1 contact with the stage 1 dummy. SG1 stays off stage 2's N2 diffusion, whose 0.6 um contact would crowd its gate contact as it would the dummy's. The heights are unchanged.
 
   .. list-table::
      :header-rows: 1
