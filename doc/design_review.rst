@@ -99,3 +99,68 @@ The first cut was read by one reviewer who had no part in it, with the specifica
      - medium
      - Our own row bias_current on the final unit current at both ramps, and the signed start time printed beside start_us
      - bias_current row; a run with the start-up device removed read 0.027 nA or less
+
+Review of the drawn switch and the model
+----------------------------------------
+
+The drawn switch, its extraction, the model and its bench were read by one reviewer who had no part in them. The reviewer measured the diffusions on HOLD from the GDS, ran one HV PMOS at both overlap settings, and ran the droop bench three times at ss_cold and 70 C. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-7
+     - layout/extract.tcl wrote pre_layout=0 on every device. On the HV PMOS that shortens the gate overlap from 34.7 nm to 10.7 nm, and PSP scales GIDL with it, so one PMOS of stage 1's size leaks 0.180 pA instead of 0.575 pA at 37 C (ff). The 1 s row at 37 C was met only this way, and inner_hold, the longest hold and the model's tables were about three times optimistic.
+     - high
+     - Every transistor of the extracted netlists keeps the kit's default overlap, as in the schematics. The longest hold at 70 C is restated, and the 1 s row at 37 C is back in the pending list with its figure.
+     - RV7_COVER
+   * - RV-8
+     - The extraction wrote a zero area for the second terminal of each shorted dummy. On HOLD the far ends of the stage 3 dummies, 47 % of HOLD's junction, were dropped, and droop read about 15 % low at ss_cold.
+     - medium
+     - The extraction measures each dummy's second diffusion from the drawing and writes its area and perimeter. The schematics follow the drawing.
+     - RV8_COVER
+   * - RV-9
+     - model_agreement divides each error by the larger of 25 % and 50 uV. Every washold point lies below 200 uV, so a model that returned zero droop would score 0.87 at ss_cold and pass.
+     - medium
+     - The locked row stays. Our own row model_relative holds the k = 3 relative error at 25 % at every grid point above 10 uV, at every corner, and the bench prints each point's error.
+     - RV9_COVER
+
+Review of the guarded hold
+--------------------------
+
+The guarded hold changes the architecture, so its plan was read before any design work by one reviewer who had no part in it, with the specification, the plan and the landed design. The reviewer worked by hand from the landed figures and the kit's HV PMOS card. The plan was fixed after the review, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - GR-1
+     - The plan budgeted stage 3's conductance at 0.15 pS and the guarded droop after 1 s at 37 C at 50 uV. At low stored levels that conductance is mostly GIDL of the stage 3 PMOS, which keeps about 0.6 of its 70 C value at 37 C. On the kit's default overlap the guarded droop after 1 s at 37 C comes to about 0.5 mV at three sigma of offset.
+     - high
+     - G3 is budgeted at each temperature on the default overlap. The guarded 1 s figure at 37 C is a stretch of 0.2 mV, and the datasheet gives passive and guarded droop against hold time with the hold time where the guard starts to pay.
+     - GR1_COVER
+   * - GR-2
+     - The 30 mismatch seeds run at tt, where G3 is two to three times smaller than at ff_hot, and their largest offset is about 2.2 sigma. A factor of three in G3 could pass unseen.
+     - medium
+     - Every guarded row that depends on the offset runs its 30 seeds at ff_hot, and the datasheet adds the droop at three sigma from G3 and the offset's sigma.
+     - GR2_COVER
+   * - GR-3
+     - With a guard from VOUT to N1, VOUT diffusions sit in both tubs. While tracking a full-range step N1 - VOUT and N2 - VOUT reach 0.4 V to 0.6 V and forward-bias VOUT's P+ in the ring, which inner_drop does not see.
+     - low
+     - SG1 joins N2 to N1, so VOUT enters the N2 tub only, and our own row holds N2 - VOUT to 300 mV while tracking.
+     - GR3_COVER
+   * - GR-4
+     - The guards enlarge both tubs, and the N2 tub current sets the passive floor, so droop, tg_ratio and the longest hold move with them in the mode that the locked rows judge.
+     - low
+     - The tubs are sized with the guards before layout, and SG2 shares stage 3's N2 diffusion. The passive rows and the longest hold are rerun on the redrawn switch.
+     - GR4_COVER
