@@ -24,8 +24,8 @@ XMP2D N2 P2 N2 N2 sg13_hv_pmos w=0.3u l=0.45u      ; half charge, in the N2 tub
 * junction values are given here.
 XMN3 HOLD P3 N2 N2 sg13_hv_nmos w=0.3u l=3u as=0.102p ps=1.28u ad=0.057p pd=0.68u
 XMP3 HOLD P3B N2 N2 sg13_hv_pmos w=0.15u l=4u as=0.051p ps=0.98u ad=0.0285p pd=0.53u
-XMN3D HOLD P3B HOLD N2 sg13_hv_nmos w=0.15u l=3u ad=0.057p pd=0.68u as=0.051p ps=0.98u   ; half charge
-XMP3D HOLD P3 HOLD N2 sg13_hv_pmos w=0.15u l=2u ad=0.0285p pd=0.53u as=0.051p ps=0.98u    ; half charge
+XMN3D HOLD P3B HOLD N2 sg13_hv_nmos w=0.15u l=3u ad=0.05625p pd=0.71u as=0.1005p ps=1.34u   ; half charge
+XMP3D HOLD P3 HOLD N2 sg13_hv_pmos w=0.15u l=2u ad=0.0555p pd=0.74u as=0.1005p ps=1.34u    ; half charge
 
 * C0 AND CH
 * N2 gets the larger C0 because its drift reaches HOLD through stage 3 alone.

@@ -21,6 +21,61 @@ proc rewrite {path pattern replacement} {
     return $count
 }
 
+# Terminal records of every MOS in a copy of the cell with Metal1 and Via1 erased, keyed
+# by the device's model and place. Each diffusion is then a node of its own, so Magic
+# measures both ends of a dummy whose source is its drain.
+proc split_terminals {cell} {
+    load ${cell}_drawn
+    flatten ${cell}_split
+    load ${cell}_split
+    select top cell
+    erase metal1,via1
+    extract all
+
+    set terminals [dict create]
+    foreach line [split [contents ${cell}_split.ext] \n] {
+        set term {"([^"]+)" ([0-9]+) ([0-9]+,[0-9]+)}
+        if {[regexp "^device msubckt (\\S+ \\S+ \\S+ \\S+ \\S+) .* $term $term\$" $line \
+                -> key first length1 area1 second length2 area2]} {
+            if {$first eq $second} {
+                error "the ends of the device at $key share a node with Metal1 erased"
+            }
+            dict set terminals $key [list "$length1 $area1" "$length2 $area2"]
+        }
+    }
+    return $terminals
+}
+
+# Magic writes a dummy whose source is its drain with one measured terminal and a twin of
+# no length and no area. The measured one goes first, as the source, and the twin gets
+# the other diffusion as measured in the split copy. Returns the count of dummies.
+proc measure_dummies {cell terminals} {
+    set pattern {^(device msubckt (\S+ \S+ \S+ \S+ \S+) .* )("[^"]+") 0 0 ("[^"]+") [0-9]+ ([0-9]+,[0-9]+)$}
+    set lines {}
+    set count 0
+    foreach line [split [contents $cell.ext] \n] {
+        if {[regexp $pattern $line -> head key twin node area]} {
+            if {![dict exists $terminals $key]} {
+                error "no device at $key in the split copy of $cell"
+            }
+            lassign [dict get $terminals $key] first second
+            if {[lindex $first 1] ne $area} {
+                lassign [list $second $first] first second
+            }
+            if {[lindex $first 1] ne $area} {
+                error "the measured terminal of the dummy at $key matches neither of its diffusions"
+            }
+            set line "$head$node $first $twin $second"
+            incr count
+        }
+        lappend lines $line
+    }
+    set file [open $cell.ext w]
+    puts -nonewline $file [join $lines \n]
+    close $file
+    return $count
+}
+
 proc extract_cell {cell root} {
     gds read $root/build/gds/$cell.gds
     cellname rename $cell ${cell}_drawn
@@ -50,28 +105,28 @@ proc extract_cell {cell root} {
     extract all
 
     # DUMMY TERMINALS
-    # Magic merges the two terminals of a dummy whose source and drain are one net.
-    # The empty one gets no area, and ext2spice then sizes it from the whole net's
-    # Metal1, which gave tgref's NMOS dummy 6.42 um2 of junction to the substrate.
-    # The measured terminal goes first, as the source, and the empty one gets an
-    # explicit zero as the drain, because the kit's models replace both areas with
-    # their own estimate when as is zero.
-    set merged [rewrite $cell.ext \
-        {^(device msubckt .* )("[^"]+") 0 0 ("[^"]+" [0-9]+ [0-9]+,[0-9]+)$} {\1\3 \2 0 0,0}]
-    puts "merged dummy terminals: $merged"
-    if {[regexp -line {^device msubckt .*"[^"]+" 0 0( .*)?$} [contents $cell.ext]]} {
+    # Magic merges the two terminals of a dummy whose source and drain are one net and
+    # measures one diffusion only. Left empty, the other is sized by ext2spice from the
+    # whole net's Metal1 (6.42 um2 on tgref's NMOS dummy), or by the kit's models from
+    # their own estimate where as is zero, so both ends are written as drawn.
+    set merged [measure_dummies $cell [split_terminals $cell]]
+    puts "dummies with both ends measured: $merged"
+    if {[regexp -line {^device msubckt .*"[^"]+" (0 0|[0-9]+ 0,0)( .*)?$} [contents $cell.ext]]} {
         error "a terminal with no area is left in $cell.ext"
     }
 
+    load $cell
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice -o $cell.spice $cell
 
-    # The kit's models take pre_layout=0 for a drawn device, whose fringe
-    # capacitance is extracted; it also shortens the gate overlap by 10 nm.
-    rewrite $cell.spice {^(X\S+ .* sg13_\w+mos .*)$} {\1 pre_layout=0}
+    # The kit's default overlap on every device. pre_layout=0 shortens the HV PMOS overlap
+    # from 34.7 nm to 10.7 nm, and PSP scales GIDL with it, which would make the drawn
+    # switch leak about 3 times less than the silicon. The HV NMOS card has GIDL off, and
+    # its default counts under 0.1 fF of overlap and fringe twice on each side of a device.
+    rewrite $cell.spice {^(X\S+ .* sg13_\w+mos .*)$} {\1 pre_layout=1}
 }
 
 crashbackups stop
