@@ -21,6 +21,7 @@ CHARGE_STEP = 0.1
 HOLD_TIME = 100e-3
 CHECKS = ("_10ms", "_30ms")                 # check times of the droop deck
 CURVE_TIMES = np.logspace(-4, 0, 41)
+REL_FLOOR = 10e-6                           # least transistor droop that rel_err judges
 
 # The stage ladder of sw3: gate nets, input node and output node of each stage.
 SW3_STAGES = {1: ({"P1", "P1B"}, "WIN", "N1"), 2: ({"P2", "P2B"}, "N1", "N2"), 3: ({"P3", "P3B"}, "N2", "HOLD")}
@@ -406,6 +407,22 @@ def parse_droop(text):
 
 
 # MODEL FIGURES
+def relative_errors(predicted, measured, floor=REL_FLOOR):
+    """|model - transistors| / |transistors| at each point where the transistors droop by more than floor."""
+    if set(predicted) != set(measured):
+        raise BenchFailure(f"model and transistor points differ: {sorted(set(predicted) ^ set(measured), key=str)}")
+    errors = {}
+    for point, transistor in measured.items():
+        model = predicted[point]
+        if not (np.isfinite(model) and np.isfinite(transistor)):
+            raise BenchFailure(f"droop at {point} is not finite")
+        if abs(transistor) > floor:
+            errors[point] = abs(model - transistor) / abs(transistor)
+    if not errors:
+        raise BenchFailure(f"no grid point droops by more than {1e6 * floor:g} uV")
+    return errors
+
+
 def figures(setting, points):
     import washold_model as model
 
@@ -429,6 +446,10 @@ def figures(setting, points):
         measured = {point: points[(k, *point, "")] for point in grid}
         predicted = {point: droop[(k, *point)] for point in grid}
         agreement.append(model.agreement(predicted, measured))
+        if k == 3:
+            result["rel_points"] = [(point, predicted[point], measured[point], error)
+                                    for point, error in relative_errors(predicted, measured).items()]
+            result["rel_err"] = max(error for *_, error in result["rel_points"])
         result[f"transistor_k{k}_mv"] = 1e3 * max(abs(value) for value in measured.values())
         result[f"model_k{k}_mv"] = 1e3 * max(abs(value) for value in predicted.values())
     result["agreement"] = max(agreement)
@@ -486,6 +507,12 @@ def main():
             print(f"model bench: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {result[name]:.6g}")
+
+    # k = 3 relative error, point by point
+    for (stored, held), predicted, measured, error in result["rel_points"]:
+        print(f"rel_err at stored {stored}, held {held}: model {1e6 * predicted:.4g} uV, "
+              f"transistors {1e6 * measured:.4g} uV, error {error:.4f}")
+    print(f"rel_err = {result['rel_err']:.6g}")
     return 0
 
 

@@ -140,3 +140,55 @@ def test_missing_subcircuit_fails():
 def test_unfilled_marker_fails():
     with pytest.raises(BenchFailure, match="sweeps"):
         model_bench.fill("Vnode N1 0 0\n%sweeps%\n", {"alters": []})
+
+
+# RELATIVE ERROR
+def ss_cold_points():
+    points = {}
+    for line in (CASES / "model_points_ss_cold.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            stored, held, droop = line.split()
+            points[(stored, held)] = float(droop)
+    assert len(points) == 9
+    return points
+
+
+def test_zero_droop_model_fails_the_relative_row():
+    measured = ss_cold_points()
+    errors = model_bench.relative_errors({point: 0.0 for point in measured}, measured)
+    assert set(errors) == set(measured)
+    assert max(errors.values()) > 0.25
+
+
+def test_relative_error_known_answer():
+    measured = {("lo", "lo"): -40e-6, ("lo", "hi"): -20e-6, ("hi", "hi"): -5e-6}
+    predicted = {("lo", "lo"): -44e-6, ("lo", "hi"): -15e-6, ("hi", "hi"): 0.0}
+    errors = model_bench.relative_errors(predicted, measured)
+    assert errors == {("lo", "lo"): pytest.approx(0.1), ("lo", "hi"): pytest.approx(0.25)}
+
+
+@pytest.mark.parametrize("model, transistors, error", [(-80e-6, -40e-6, 1.0), (-40e-6, -80e-6, 0.5),
+                                                       (30e-6, 60e-6, 0.5), (60e-6, 30e-6, 1.0)])
+def test_relative_error_divides_by_the_transistors(model, transistors, error):
+    errors = model_bench.relative_errors({("mid", "mid"): model}, {("mid", "mid"): transistors})
+    assert errors[("mid", "mid")] == pytest.approx(error)
+
+
+def test_relative_error_with_a_point_missing_fails():
+    measured = ss_cold_points()
+    predicted = {point: value for point, value in measured.items() if point != ("hi", "mid")}
+    with pytest.raises(BenchFailure, match="hi"):
+        model_bench.relative_errors(predicted, measured)
+
+
+def test_relative_error_with_nan_fails():
+    measured = ss_cold_points()
+    predicted = measured | {("mid", "mid"): float("nan")}
+    with pytest.raises(BenchFailure, match="not finite"):
+        model_bench.relative_errors(predicted, measured)
+
+
+def test_grid_with_no_point_above_the_floor_fails():
+    measured = {("lo", "lo"): -9e-6, ("hi", "hi"): 4e-6}
+    with pytest.raises(BenchFailure, match="10 uV"):
+        model_bench.relative_errors(dict(measured), measured)
