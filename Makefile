@@ -2,6 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 VENV_PYTHON ?= build/venv/bin/python
+VENV_PACKAGES := pytest klayout numpy scipy matplotlib
 RUN ?= build/signoff/washold
 LABEL ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -10,17 +11,23 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := sw3 tgref
 
-# function bench at the typical corner
-sim:
+# function bench at the typical corner, on the drawn switch
+sim: layout
 	signoff sim signoff/washold.toml func --corner tt
 
 test: layout pytest signoff
 
-pytest: layout
-	$(PYTHON) -m pytest -q tests
+# pytest and the model bench run in build/venv, which is made here when it is missing.
+build/venv/ready:
+	python3 -m venv build/venv
+	build/venv/bin/python -m pip install --quiet --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
+
+pytest: layout build/venv/ready
+	$(VENV_PYTHON) -m pytest -q tests
 
 # Every configuration runs whole, and the make fails on the first one that fails.
-signoff:
+signoff: build/venv/ready
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -69,12 +69,14 @@ The open items, with their reasons, are listed in signoff/pending.
 
 ## Using it
 
-The project needs these tools on the machine: ngspice and Magic with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 with pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the machine: ngspice and Magic with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 with venv and pip, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+On a fresh clone two commands set everything up. `make sim` draws and extracts sw3 and tgref, then runs the function bench at tt. `make test` creates build/venv with pytest, klayout, numpy, scipy and matplotlib when it is missing, then runs pytest and the whole sign-off.
 
 | command | what it does |
 |---|---|
-| `make sim` | the function bench at the typical corner, printing its figures |
-| `make test` | pytest on the project's scripts, then `signoff run` whole on each configuration in signoff/ (the test command that CI calls) |
+| `make sim` | draws the layouts if needed, then the function bench at the typical corner, printing its figures |
+| `make test` | creates build/venv if needed, pytest on the project's scripts, then `signoff run` whole on each configuration in signoff/ (the test command that CI calls) |
 | `make layout` | draws sw3 and tgref with Magic from layout/sw3.tcl and layout/tgref.tcl into build/gds, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
 | `make plots` | writes doc/plots/sw3_layout.png and doc/plots/tgref_layout.png from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
 | `make decks` | writes benches/droop.sp, benches/droop1s.sp and benches/longhold.sp from benches/gen_droop.py |
@@ -83,7 +85,7 @@ The project needs these tools on the machine: ngspice and Magic with the IHP SG1
 | `make error-map` | solves the model's droop after 1 s over the stored and hold-phase grid at 37 C and 70 C at every corner, outside CI, from a fresh run of the model bench, and records the worst of each run and the worst corner's map in doc/records/error_map.txt (failed runs too) and every point in build/error_map.csv |
 | `make datasheet-plots RUN=... LABEL=...` | writes the plots of doc/datasheet.rst into doc/plots with model/plots.py from the run folder RUN (default build/signoff/washold) and build/error_map.csv, with LABEL naming the run in each title |
 
-`bash .ci/run` installs the Python packages (pytest, klayout, numpy, scipy, matplotlib) into build/venv and runs `make test`, which draws the layouts first.
+`bash .ci/run` installs the same packages into build/venv itself and runs `make test`, which draws the layouts first.
 
 ## Layout of the repository
 
