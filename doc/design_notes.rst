@@ -14,7 +14,7 @@ Switch
 
 - **The write buffer's unbounded output current raised the inner drop.** With the slow stage 1 edge alone, the original class-AB write buffer still gave inner_drop_mv = 703 at tt. Six PB and six NB units in series with the output devices now bound the current at about 1.5 uA each way, of which 0.7 uA to 1.3 uA reaches the switch while the rest charges the compensation capacitors. Scaled replicas under the class-AB bias diodes keep the two control loops matched, because the limiters alone cut the idle current to about 0.5 uA. The drop is now 209 mV to 225 mV at every corner, at a cost of about 3.5 deg of write-buffer margin. Eight units gave 281 mV at ff_hot and were not kept.
 
-- **The inner nodes part by 200 mV after about 200 ms at 70 C.** In a 400 ms washold-only droop deck at ff_hot, stage 1 pumps N1 at a stored 0.2 V while the N2 tub pulls N2 down. They part by 201.7 mV at 200 ms with the drawn tubs, while N2 stays above 0.12 V. We rate the hold at 150 ms at 70 C, and the longhold bench gives 160.7 mV there at ff_hot.
+- **The inner nodes part by 200 mV after about 200 ms at 70 C.** In a 400 ms washold-only droop deck at ff_hot, stage 1 pumps N1 at a stored 0.2 V while the N2 tub pulls N2 down. They part by 201.7 mV at 200 ms with the drawn tubs, while N2 stays above 0.12 V. We rate the hold at 150 ms at 70 C, and the longhold bench gives 160.7 mV there at ff_hot. On the extracted switch with the kit's default overlap (longhold bench, ff_hot, 70 C, signoff sim, pre_layout=1) the gap is 157.3 mV at 150 ms. The same deck generated for longer holds gives 182.5 mV at 180 ms, 197.8 mV at 200 ms and 211.8 mV at 220 ms, so the 150 ms rating stands.
 - **A short track pulse writes part of the step.** Stages 3 and 2 close within 40 ns, but stage 1 takes about 7 us. A 2 us pulse in the func bench moved the output by 0.25 mV at ss_cold and by 139 mV of a 3.2 V step at ff_hot, where stage 1 begins to conduct early on its ramp. A full-range step needs at most 20.0 us (ss_cold), so the minimum track time is 30 us, which the func bench checks with a 30 us pulse.
 - **The TG ratio level by level stays under 10.** At VDD-0.2 V the TG droops only 3.1 (ff_hot) to 7.0 (ss_cold) times more than washold after 100 ms at 70 C, because the floor of washold there is the N2 tub current through stage 3. The ratio is above 16 at every corner at 10 ms. With both gates extracted (CI run of 017642f) the smallest ratio after 100 ms is 4.37 (ff_hot) to 9.06 (ss_cold). The stretch row tg_ratio_level is open after this one attempt.
 
@@ -52,7 +52,7 @@ Benches
 - **Droop from two meas results resolved only 1 uV.** A meas result keeps 7 digits, which on a 3 V node is 1 uV, so the first tolerance record read 0.00 %. Each drift is now taken on the node less its first vector value, and the record reads 0.129 % at tt and 0.0128 % at ff_hot.
 - **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
 - **The function bench stopped under the planted fast stage 1 edge.** With the switch extracted with its measured dummy areas, the faulted washold kicked N1 below ground, and ngspice stopped with "timestep too small" on the tub diode of N1 at tt and ss_cold. The fault then went uncaught, although inner_drop read 821 mV to 918 mV at the other three corners. The bench now runs with chgtol = 1e-16, and the faulted run reads 824 mV at tt and 730 mV at ss_cold (signoff sim on a patched copy). At tt the figures of the real design moved by at most 3 uV.
-- **The 1 s row at ff_hot and 37 C passes only with the models of a drawn device.** The first cut read 1680 uV there, on the schematic. The kit's HV models take pre_layout=0 for an extracted device, which shortens the gate overlap by 10 nm and drops their estimate of the fringe capacitance. With it, N1 at a stored 0.2 V rises by 0.19 V in 1 s instead of 0.39 V, and the droop falls to 28.7 uV (droop1s bench, ff_hot, signoff sim of the extracted switch). An extracted sw3 written without pre_layout=0 read 1668 uV in a whole run. The row is met on the drawn switch, and its margin rests on that 10 nm.
+- **The 1 s row at ff_hot and 37 C passed only on a shortened gate overlap.** The first cut read 1680 uV there, on the schematic. The extracted switch then read 28.5 uV (CI run of 6aca9df), because the extraction wrote pre_layout=0 on every device, which cuts the GIDL of the HV PMOS about 3 times (see the overlap entry under Layout). With the kit's default overlap the droop1s bench at 37 C (signoff sim, extracted switch, pre_layout=1) reads 1672 uV at ff_hot and 17.8 uV at tt. The worst is at a stored 0.2 V, where stage 1's PMOS pumps N1 up by 0.40 V in 1 s and HOLD follows upward. Nothing is fixed yet, and the stretch row droop_1s_37c is missed on this first attempt on the default overlap.
 
 Model
 -----
@@ -63,6 +63,7 @@ Model
 - **Two stages beat three in the model.** With equal total capacitance the model gives k = 2 about 1.5 times the improvement of k = 3 at every corner (model bench at 70 C). The floor of both ladders is the tub current of the last inner node carried onto HOLD by the last stage, and at k = 2 that node holds all 2 pF of inner capacitance instead of the 1.25 pF of N2. A third stage pays off only where stage 1 dominates, at a stored 0.2 V. The design keeps three stages, and the datasheet states the prediction as it is.
 - **The inner nodes' start offsets are smaller in the model.** The transistor N2 steps by -1.39 mV on the opening edge at ff_hot, the model by -0.14 mV, because each stage's input-side charge is shared through the stages that are still closed, which the model leaves out. This is the most likely cause of the remaining +8.6 % at a stored VDD-0.2 V (ff_hot).
 - **The error map at 37 C jumps between stored levels.** At ff_hot the model's droop after 1 s moves by up to 18.7 uV from one stored level to the next while the hold-phase input moves it by 2.6 uV at most (make error-map at ecb6cf1). At 37 C the N2 tub draws about 6 fA and stage 3 passes well under 1 fA, and we suspect that the bench tables do not resolve currents that small from one level to the next. The same run shows the model 2.5 to 15 times below the transistors after 100 ms at 37 C (0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV), which the 50 uV floor of the agreement row hides. Neither cause has been tested, nothing is fixed, and the datasheet gives the 37 C map for the order of the droop only.
+- **The agreement row could not see a model of zero droop.** model_agreement divides each error by the larger of 25 % and 50 uV, and every washold point lies under 200 uV at 70 C, so at ss_cold, with nine points between 34.2 uV and 43.6 uV on the earlier extraction, a model that returned zero droop would have passed. The model bench now prints rel_err, the largest |model - transistors| / transistors of the k = 3 droop after 100 ms over the grid points where the transistors droop by more than 10 uV, with each point's error on its own line, and our own row model_relative holds it to 0.25. A grid with no such point fails the bench. The model bench at 70 C (signoff sim, extracted switch, pre_layout=1) reads 0.082 at ff_hot, at a stored VDD-0.2 V where the model is 8 % high, and 0.117 at ss_cold, at a stored 0.2 V where it is 12 % high.
 
 Layout
 ------
@@ -85,6 +86,8 @@ Layout
   The tubs fell from 6 x 5 um and 11 x 5.5 um to 5.74 x 4.00 um and 11.34 x 3.70 um, and cells/sw3tubs.spice holds these sizes once. tg_ratio on the schematic moved from 16.76 to 16.48 at ss_cold and from 18.78 to 18.29 at fs (droop bench, 70 C), so the design was kept.
 - **Magic gave a stage 3 dummy a false junction on HOLD.** The first clean layout gave tg_ratio = 6.28 at ss_cold on the extracted switch (droop 0.116 mV, droop bench at 70 C). Magic extracts a dummy whose source is its drain with one terminal, and ext2spice sizes the other from the node's whole diffusion and metal1, so XMP3D carried as = 1.445 um2 of HOLD in the N2 well, about six times the drawn diffusion. HOLD now leaves each contact in Metal2 at once, which brought the false area to 0.418 um2 and the ratio to 8.91. The remainder costs about 0.016 mV, an estimate from hand-edited netlists.
 - **The top plates of C0 on N2 and CH coupled by 1.83 fF.** HOLD followed the 27 mV sag of N2 by about 24 uV. A grounded TopMetal1 strip now lies between the two plates, with CH moved by 2.32 um. The coupling is 0.27 fF, and tg_ratio on the extracted switch is 11.24 at ss_cold (droop 0.0647 mV).
-- **The extracted tgref carried the same false junction, 40 times its N+ on HOLD.** Magic gave the NMOS dummy of tgref as = 6.42 um2 of HOLD to the substrate, taken from the Metal1 of HOLD, where the devices' own records hold 0.16 um2 of N+. This would have overstated the TG droop and flattered tg_ratio, so the benches simulated tgref's schematic. layout/extract.tcl now extracts both drawn cells with the sign-off settings (flat, capacitance only, every coupling kept). In the record of each shorted dummy it puts the measured terminal first and gives its empty twin an explicit zero, because the kit's models replace both areas with their own estimate when as is zero. It also writes pre_layout=0 on every transistor, as signoff does for its own extraction. signoff matches these netlists against the schematics and simulates them through its extracted key. This also removed the 0.418 um2 left on XMP3D in sw3. With both cells extracted this way, the droop bench at 70 C (signoff sim, no mismatch) reads washold 0.0436 mV and tg_ratio 18.6 at ss_cold, against 0.0647 mV and 11.24 before. Of the TG's 0.811 mV, 0.117 mV is the step across the input ramp, carried by 0.22 fF between WIN and HOLD in its layout. tests/test_extracted.py holds every junction of both netlists under its width times 1 um and checks pre_layout=0.
+- **The extracted tgref carried the same false junction, 40 times its N+ on HOLD.** Magic gave the NMOS dummy of tgref as = 6.42 um2 of HOLD to the substrate, taken from the Metal1 of HOLD, where the devices' own records hold 0.16 um2 of N+. This would have overstated the TG droop and flattered tg_ratio, so the benches simulated tgref's schematic. layout/extract.tcl now extracts both drawn cells with the sign-off settings (flat, capacitance only, every coupling kept). In the record of each shorted dummy it puts the measured terminal first and gives its empty twin an explicit zero, because the kit's models replace both areas with their own estimate when as is zero. It also wrote pre_layout=0 on every transistor, as signoff does for its own extraction, which was later dropped (see the overlap entry below). signoff matches these netlists against the schematics and simulates them through its extracted key. This also removed the 0.418 um2 left on XMP3D in sw3. With both cells extracted this way, the droop bench at 70 C (signoff sim, no mismatch) reads washold 0.0436 mV and tg_ratio 18.6 at ss_cold, against 0.0647 mV and 11.24 before. Of the TG's 0.811 mV, 0.117 mV is the step across the input ramp, carried by 0.22 fF between WIN and HOLD in its layout. tests/test_extracted.py holds every junction of both netlists under its width times 1 um.
+- **pre_layout=0 cut the GIDL of every drawn HV PMOS about 3 times.** In the kit's HV PMOS card pre_layout=0 shortens the gate overlap from 34.7 nm to 10.7 nm, and PSP scales GIDL with the overlap. One PMOS of stage 1's size (0.15/0.9 um, ff, 37 C, gate and well at 3.6 V, terminals at 3.4 V and 0.2 V) leaks 0.575 pA on the default and 0.180 pA on pre_layout=0 (ngspice operating point, gmin 1e-18 S). Silicon keeps its GIDL when a netlist is extracted, so every leakage figure of the drawn switch was about 3 times optimistic. layout/extract.tcl now writes pre_layout=1 on every device. The HV NMOS keeps the default too, because its card has GIDL off and the overlap and fringe that the default adds are counted twice by less than 0.1 fF on each side of a device (an AC run at tt gave 0.05 fF to 0.19 fF more gate capacitance a device over the NMOS sizes of sw3). tests/test_extracted.py fails on an sg13_hv_pmos with pre_layout=0 in any netlist that a bench simulates. With this and the next entry, the droop bench at 70 C (signoff sim, no mismatch) reads 0.252 mV at ff_hot and 0.0513 mV at ss_cold, tg_ratio 98.7 and 17.5, and tg_ratio_level 4.60 and 9.12.
+- **The far end of each shorted dummy was written as zero.** Magic measures one diffusion of a dummy whose source is its drain, and the extraction gave the other an explicit zero. On HOLD that dropped the far ends of XMN3D and XMP3D (0.1005 um2 each), 47 % of HOLD's junction, and in tgref 0.056 um2 of N+ and 0.1005 um2 of P+. The schematics gave those ends half the drawn area. layout/extract.tcl now also extracts a copy of each cell with Metal1 and Via1 erased, where every diffusion is a node of its own, and writes the second end of each such dummy from that copy. It stops when the measured end matches neither diffusion of the copy or a terminal is left with no area. The stage 3 dummies of sw3 and both dummies of tgref carry the drawn values in the schematics as well. tests/test_extracted.py compares the N+ and P+ junction on HOLD in both netlists with the diffusion on HOLD measured in the GDS (0.213 um2 and 0.2115 um2 in each cell) within 5 %, and catches the old lines.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.
