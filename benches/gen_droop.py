@@ -27,10 +27,10 @@ NODES = [("hold", 2.0e-12), ("n1", 0.75e-12), ("n2", 1.25e-12)]
 # CMIM INSTANCES
 # Every cap_cmim on a hold-side node, as its path below the bench's instance of the top
 # cell. sw3 and tgref are simulated from their extracted layouts, where Magic numbers the
-# devices (in sw3 x3 is C0 on N1, x0 C0 on N2, x8 CH; in tgref x0 is its 4 pF), so this
+# devices (in sw3 x3 is C0 on N1, x0 C0 on N2, x10 CH; in tgref x0 is its 4 pF), so this
 # list changes with the drawing. A name that is gone stops the run with an error.
 CMIM = {
-    "washold": ["xsw.x3", "xsw.x0", "xsw.x8"],
+    "washold": ["xsw.x3", "xsw.x0", "xsw.x10"],
     "tghold": ["xsw.x0"],
 }
 

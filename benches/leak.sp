@@ -42,22 +42,26 @@ VW2HP W2HP 0 {vhigh}
 XG2HP VDD VSS W2HP A2HP B2HP B2HP P1 P1B P2 P2B P3 P3B B2HP VSS VDD sw3
 
 * STAGE 3, N2 MOVED BY DV EITHER WAY
+* VG sits at the HOLD level from its own source, because washold feeds SG2's off
+* current from VOUT. g3 is then stage 3 alone.
+VG3L G3L 0 {vlow}
+VG3H G3H 0 {vhigh}
 VB3LM B3LM 0 {vlow-dv}
 VH3LM H3LM 0 {vlow}
 VA3LM A3LM 0 {vlow}
-XG3LM VDD VSS A3LM A3LM B3LM H3LM P1 P1B P2 P2B P3 P3B H3LM VSS VDD sw3
+XG3LM VDD VSS A3LM A3LM B3LM H3LM P1 P1B P2 P2B P3 P3B G3L VSS VDD sw3
 VB3LP B3LP 0 {vlow+dv}
 VH3LP H3LP 0 {vlow}
 VA3LP A3LP 0 {vlow}
-XG3LP VDD VSS A3LP A3LP B3LP H3LP P1 P1B P2 P2B P3 P3B H3LP VSS VDD sw3
+XG3LP VDD VSS A3LP A3LP B3LP H3LP P1 P1B P2 P2B P3 P3B G3L VSS VDD sw3
 VB3HM B3HM 0 {vhigh-dv}
 VH3HM H3HM 0 {vhigh}
 VA3HM A3HM 0 {vhigh}
-XG3HM VDD VSS A3HM A3HM B3HM H3HM P1 P1B P2 P2B P3 P3B H3HM VSS VDD sw3
+XG3HM VDD VSS A3HM A3HM B3HM H3HM P1 P1B P2 P2B P3 P3B G3H VSS VDD sw3
 VB3HP B3HP 0 {vhigh+dv}
 VH3HP H3HP 0 {vhigh}
 VA3HP A3HP 0 {vhigh}
-XG3HP VDD VSS A3HP A3HP B3HP H3HP P1 P1B P2 P2B P3 P3B H3HP VSS VDD sw3
+XG3HP VDD VSS A3HP A3HP B3HP H3HP P1 P1B P2 P2B P3 P3B G3H VSS VDD sw3
 
 * TUBS TO SUBSTRATE, DRAWN SIZES
 VT1L T1L 0 {vlow}
@@ -74,37 +78,37 @@ option gmin=1e-18 abstol=1e-18 reltol=1e-6 vntol=1e-9
 * The capacitors are open at the operating point, but the 55 mOhm in series
 * with each cmim turns round-off into several fA on its node. Raise it for the op.
 * The names are those of the extracted switch, whose devices Magic numbers:
-* x3 is C0 on N1, x0 C0 on N2 and x8 CH. A redrawn sw3 can renumber them.
+* x3 is C0 on N1, x0 C0 on N2 and x10 CH. A redrawn sw3 can renumber them.
 alter @r.xs1l.x3.r1[resistance]=1e9
 alter @r.xs1l.x0.r1[resistance]=1e9
-alter @r.xs1l.x8.r1[resistance]=1e9
+alter @r.xs1l.x10.r1[resistance]=1e9
 alter @r.xs1h.x3.r1[resistance]=1e9
 alter @r.xs1h.x0.r1[resistance]=1e9
-alter @r.xs1h.x8.r1[resistance]=1e9
+alter @r.xs1h.x10.r1[resistance]=1e9
 alter @r.xg2lm.x3.r1[resistance]=1e9
 alter @r.xg2lm.x0.r1[resistance]=1e9
-alter @r.xg2lm.x8.r1[resistance]=1e9
+alter @r.xg2lm.x10.r1[resistance]=1e9
 alter @r.xg2lp.x3.r1[resistance]=1e9
 alter @r.xg2lp.x0.r1[resistance]=1e9
-alter @r.xg2lp.x8.r1[resistance]=1e9
+alter @r.xg2lp.x10.r1[resistance]=1e9
 alter @r.xg2hm.x3.r1[resistance]=1e9
 alter @r.xg2hm.x0.r1[resistance]=1e9
-alter @r.xg2hm.x8.r1[resistance]=1e9
+alter @r.xg2hm.x10.r1[resistance]=1e9
 alter @r.xg2hp.x3.r1[resistance]=1e9
 alter @r.xg2hp.x0.r1[resistance]=1e9
-alter @r.xg2hp.x8.r1[resistance]=1e9
+alter @r.xg2hp.x10.r1[resistance]=1e9
 alter @r.xg3lm.x3.r1[resistance]=1e9
 alter @r.xg3lm.x0.r1[resistance]=1e9
-alter @r.xg3lm.x8.r1[resistance]=1e9
+alter @r.xg3lm.x10.r1[resistance]=1e9
 alter @r.xg3lp.x3.r1[resistance]=1e9
 alter @r.xg3lp.x0.r1[resistance]=1e9
-alter @r.xg3lp.x8.r1[resistance]=1e9
+alter @r.xg3lp.x10.r1[resistance]=1e9
 alter @r.xg3hm.x3.r1[resistance]=1e9
 alter @r.xg3hm.x0.r1[resistance]=1e9
-alter @r.xg3hm.x8.r1[resistance]=1e9
+alter @r.xg3hm.x10.r1[resistance]=1e9
 alter @r.xg3hp.x3.r1[resistance]=1e9
 alter @r.xg3hp.x0.r1[resistance]=1e9
-alter @r.xg3hp.x8.r1[resistance]=1e9
+alter @r.xg3hp.x10.r1[resistance]=1e9
 
 op
 

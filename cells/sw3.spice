@@ -30,12 +30,14 @@ XMP3D HOLD P3 HOLD N2 sg13_hv_pmos w=0.15u l=2u ad=0.0555p pd=0.74u as=0.1005p p
 * GUARDS
 * Open in passive hold. With PG high they tie N2 and N1 to VG, which washold
 * ties to VOUT. Each sits in the tub of the node that it drives, so VG enters
-* the N2 tub only. SG2 shares an N2 diffusion with the stage 2 dummy at the end
-* of stage 3's row, and SG1 an N1 diffusion with the stage 1 dummy.
-XMNG2 VG PG N2 N2 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u     ; SG2, the width of the dummy beside it
-XMPG2 VG PGB N2 N2 sg13_hv_pmos w=0.15u l=0.45u ad=0.1005p pd=1.34u as=0.0563p ps=0.71u ; SG2, minimum width for its GIDL in passive hold
-XMNG1 N2 PG N1 N1 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u     ; SG1, as SG2
-XMPG1 N2 PGB N1 N1 sg13_hv_pmos w=0.15u l=0.45u ad=0.1005p pd=1.34u as=0.0555p ps=0.74u ; SG1, minimum width, adds to stage 2's GIDL
+* the N2 tub only. Each guard shares one diffusion with a neighbour in its row,
+* so the junction values are given here. Each PMOS is long because its gate
+* stands only 0.2 V beyond its source at the top of the range in passive hold,
+* where a 0.45 um channel passed about 6 pS at ff_hot and 70 C.
+XMNG2 VG PG N2 N2 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u       ; SG2, the width of the dummy beside it
+XMPG2 VG PGB N2 N2 sg13_hv_pmos w=0.15u l=1.28u ad=0.1005p pd=1.34u as=0.05625p ps=0.71u  ; SG2, minimum width for its GIDL
+XMNG1 N2 PG N1 N1 sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.057p ps=0.68u       ; SG1, as SG2
+XMPG1 N2 PGB N1 N1 sg13_hv_pmos w=0.15u l=1.7u ad=0.05625p pd=0.71u as=0.1005p ps=1.34u   ; SG1, as long as the N1 tub's ring allows
 
 * C0 AND CH
 * N2 gets the larger C0 because its drift reaches HOLD through stage 3 alone.

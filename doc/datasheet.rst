@@ -11,7 +11,9 @@ washold is an analog sample-and-hold with long retention, for the baseline-resto
     VIN ---[wbuf]--- WIN --[stage 1]-- N1 --[stage 2]-- N2 --[stage 3]-- HOLD ---[rbuf]--- VOUT
                              TG std     |     tub at N1  |     tub at N2  |
                                        C0 0.75 pF      C0 1.25 pF       CH 2 pF
-    SAMPLE --[drv]-- P1 P1B  P2 P2B  P3 P3B
+                                        |                |
+                                        +----[SG1]-------+----[SG2]---- VOUT
+    SAMPLE GUARD --[drv]-- P1 P1B  P2 P2B  P3 P3B  PG PGB
 
 Ports
 -----

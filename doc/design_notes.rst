@@ -90,7 +90,7 @@ Layout
 - **The extracted tgref carried the same false junction, 40 times its N+ on HOLD.** Magic gave the NMOS dummy of tgref as = 6.42 um2 of HOLD to the substrate, taken from the Metal1 of HOLD, where the devices' own records hold 0.16 um2 of N+. This would have overstated the TG droop and flattered tg_ratio, so the benches simulated tgref's schematic. layout/extract.tcl now extracts both drawn cells with the sign-off settings (flat, capacitance only, every coupling kept). In the record of each shorted dummy it puts the measured terminal first and gives its empty twin an explicit zero, because the kit's models replace both areas with their own estimate when as is zero. It also wrote pre_layout=0 on every transistor, as signoff does for its own extraction, which was later dropped (see the overlap entry below). signoff matches these netlists against the schematics and simulates them through its extracted key. This also removed the 0.418 um2 left on XMP3D in sw3. With both cells extracted this way, the droop bench at 70 C (signoff sim, no mismatch) reads washold 0.0436 mV and tg_ratio 18.6 at ss_cold, against 0.0647 mV and 11.24 before. Of the TG's 0.811 mV, 0.117 mV is the step across the input ramp, carried by 0.22 fF between WIN and HOLD in its layout. tests/test_extracted.py holds every junction of both netlists under its width times 1 um.
 - **pre_layout=0 cut the GIDL of every drawn HV PMOS about 3 times.** In the kit's HV PMOS card pre_layout=0 shortens the gate overlap from 34.7 nm to 10.7 nm, and PSP scales GIDL with the overlap. One PMOS of stage 1's size (0.15/0.9 um, ff, 37 C, gate and well at 3.6 V, terminals at 3.4 V and 0.2 V) leaks 0.575 pA on the default and 0.180 pA on pre_layout=0 (ngspice operating point, gmin 1e-18 S). Silicon keeps its GIDL when a netlist is extracted, so every leakage figure of the drawn switch was about 3 times optimistic. layout/extract.tcl now writes pre_layout=1 on every device. The HV NMOS keeps the default too, because its card has GIDL off and the overlap and fringe that the default adds are counted twice by less than 0.1 fF on each side of a device (an AC run at tt gave 0.05 fF to 0.19 fF more gate capacitance a device over the NMOS sizes of sw3). tests/test_extracted.py fails on an sg13_hv_pmos with pre_layout=0 in any netlist that a bench simulates. With this and the next entry, the droop bench at 70 C (signoff sim, no mismatch) reads 0.252 mV at ff_hot and 0.0513 mV at ss_cold, tg_ratio 98.7 and 17.5, and tg_ratio_level 4.60 and 9.12.
 - **The far end of each shorted dummy was written as zero.** Magic measures one diffusion of a dummy whose source is its drain, and the extraction gave the other an explicit zero. On HOLD that dropped the far ends of XMN3D and XMP3D (0.1005 um2 each), 47 % of HOLD's junction, and in tgref 0.056 um2 of N+ and 0.1005 um2 of P+. The schematics gave those ends half the drawn area. layout/extract.tcl now also extracts a copy of each cell with Metal1 and Via1 erased, where every diffusion is a node of its own, and writes the second end of each such dummy from that copy. It stops when the measured end matches neither diffusion of the copy or a terminal is left with no area. The stage 3 dummies of sw3 and both dummies of tgref carry the drawn values in the schematics as well. tests/test_extracted.py compares the N+ and P+ junction on HOLD in both netlists with the diffusion on HOLD measured in the GDS (0.213 um2 and 0.2115 um2 in each cell) within 5 %, and catches the old lines.
-- **The guards widened both tubs.** SG1 and SG2 each add a gate and a contact column to both rows of their tub. SG2 ends the N2 tub's rows on the side away from HOLD and shares an N2 contact with the stage 2 dummy, and SG1 shares an N1 contact with the stage 1 dummy. SG1 stays off stage 2's N2 diffusion, whose 0.6 um contact would crowd its gate contact as it would the dummy's. The heights are unchanged.
+- **The guards widened both tubs.** SG1 and SG2 each add a gate and a contact column to the NMOS row of their tub. SG2 ends the N2 tub's rows on the side away from HOLD and shares an N2 contact with the stage 2 dummies. SG1's NMOS shares an N1 contact with the stage 1 dummy and stays off stage 2's N2 diffusion, whose 0.6 um contact would crowd its gate contact as it would the dummy's. SG1's PMOS ends the PMOS row after stage 2's PMOS, with which it shares N2. The PMOS rows fit in the widths that the NMOS rows set, and the heights are unchanged.
 
   .. list-table::
      :header-rows: 1
@@ -106,6 +106,8 @@ Layout
        - 1.24 + 0.70 (tap) + 0.21 + 8.78 (one NMOS diffusion) + 1.24 = 12.17 um
 
   The N1 tub grew by 14.5 % and the N2 tub by 7.3 %, and cells/sw3tubs.spice holds the new sizes.
+- **A short guard PMOS leaked 6 pS at the top of the range.** The first guards had PMOS of 0.15/0.45 um. In passive hold their gates sit at VDD, only 0.2 V beyond a source at VDD-0.2 V, and the leak bench on the extracted switch (ff_hot, 70 C, default overlap, VG on HOLD) read g3 = 6.18 pS and g2 = 6.62 pS against 0.332 pS and 1.60 pS without the guards. With VG on HOLD, the model's stage 3 table would also have put that current onto HOLD, where washold takes it from VOUT. The PMOS of SG2 is now 1.28 um long and that of SG1 1.7 um, as far as the rings allow without a wider tub (a lone device of 0.15 um at 0.45, 0.9 and 1.5 um passed 6.6, 1.1 and 0.42 pS in an operating point at ff and 70 C). The stage 3 rows of the leak bench and the model's stage 3 and capacitance tables drive VG from a source of its own, so g3 reads 0.332 pS again and g2 1.87 pS, the rise being the GIDL of SG1's PMOS.
+- **The thick oxide of SG1's PMOS left a notch.** Each 0.15 um PMOS raises the generated ThickGateOx around its contacts. With SG1 beside stage 2's PMOS, the raised parts of SG1 and of the stage 1 dummy stood 0.42 um apart, and DRC found one TGO.e error (signoff run signoff/sw3.toml). A MASKHINTS_THKOX rectangle over the gap fills it.
 - **VG's Metal2 pad left a notch.** The pad under VG's via stack was drawn 0.28 um tall, 10 nm less than the pads of the kit's via procedure, and DRC found two M2.b errors (signoff run signoff/sw3.toml). The pad is now 0.30 um tall.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.

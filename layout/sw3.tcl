@@ -150,15 +150,16 @@ pin WIN m2 4.5 7.32 5.0 7.52
 # N1 TUB
 # Stage 2 with the stage 1 dummies and SG1. The stage 2 NMOS keeps its own
 # diffusion, because its wide contact would crowd the gate contact beside it.
+# SG1's PMOS ends the PMOS row as long as the ring allows.
 tub $x1 $y0 $w1 $h1 2.46
 tap p [expr {$x1 + 1.31}] [expr {$yn1 - 0.17}] [expr {$x1 + 1.61}] [expr {$yn1 + 0.17}]
-fet sg13_hv_nmos xmng1 [expr {$x1 + 2.505}] $yn1 0.3 0.45 bottom
-fet sg13_hv_nmos xmn1d [expr {$x1 + 3.335}] $yn1 0.3 0.45 bottom
+fet sg13_hv_nmos xmn1d [expr {$x1 + 2.505}] $yn1 0.3 0.45 bottom
+fet sg13_hv_nmos xmng1 [expr {$x1 + 3.335}] $yn1 0.3 0.45 bottom
 fet sg13_hv_nmos xmn2 [expr {$x1 + 4.765}] $yn1 0.6 0.45 bottom
 tap n [expr {$x1 + 0.69}] [expr {$yp1 - 0.08}] [expr {$x1 + 0.99}] [expr {$yp1 + 0.08}]
-fet sg13_hv_pmos xmpg1 [expr {$x1 + 2.505}] $yp1 0.15 0.45 top
-fet sg13_hv_pmos xmp1d [expr {$x1 + 3.395}] $yp1 0.15 0.45 top
-fet sg13_hv_pmos xmp2 [expr {$x1 + 4.48}] $yp1 0.3 0.9 top
+fet sg13_hv_pmos xmp1d [expr {$x1 + 1.905}] $yp1 0.15 0.45 top
+fet sg13_hv_pmos xmp2 [expr {$x1 + 2.99}] $yp1 0.3 0.9 top
+fet sg13_hv_pmos xmpg1 [expr {$x1 + 4.7}] $yp1 0.15 1.7 top
 
 # N2 TUB
 # SG2, stage 3 and the stage 2 dummies, each row as one diffusion. SG2 ends
@@ -171,24 +172,25 @@ fet sg13_hv_nmos xmn2d [expr {$x2 + 3.545}] $yn2 0.3 0.45 bottom
 fet sg13_hv_nmos xmn3 [expr {$x2 + 5.65}] $yn2 0.3 3 bottom
 fet sg13_hv_nmos xmn3d [expr {$x2 + 9.06}] $yn2 0.15 3 bottom
 tap n [expr {$x2 + 0.69}] [expr {$yp2 - 0.08}] [expr {$x2 + 0.99}] [expr {$yp2 + 0.08}]
-fet sg13_hv_pmos xmpg2 [expr {$x2 + 2.745}] $yp2 0.15 0.45 top
+fet sg13_hv_pmos xmpg2 [expr {$x2 + 2.33}] $yp2 0.15 1.28 top
 fet sg13_hv_pmos xmp2d [expr {$x2 + 3.605}] $yp2 0.3 0.45 top
 fet sg13_hv_pmos xmp3 [expr {$x2 + 6.24}] $yp2 0.15 4 top
 fet sg13_hv_pmos xmp3d [expr {$x2 + 9.68}] $yp2 0.15 2 top
 
 # N1
-# The contacts of both rows line up in columns of metal1.
-metal m2 5.8 [expr {$low - 0.1}] [expr {$x1 + 4.5}] [expr {$low + 0.1}]
+metal m2 5.8 [expr {$low - 0.1}] [expr {$x1 + 5.92}] [expr {$low + 0.1}]
 drop 6.03 $yp1 $low
 drop 7.715 $yn1 $low
 metal m1 [expr {$x1 + 0.64}] [expr {$low - 0.11}] [expr {$x1 + 1.04}] $yp1
 via [expr {$x1 + 0.84}] $low 1
 drop [expr {$x1 + 1.46}] $yn1 $low
-metal m1 [expr {$x1 + 2.765}] $yn1 [expr {$x1 + 3.105}] $yp1
-via [expr {$x1 + 2.935}] $low 1
-metal m1 [expr {$x1 + 3.595}] $yn1 [expr {$x1 + 3.995}] $yp1
-via [expr {$x1 + 3.795}] $low 1
+drop [expr {$x1 + 1.46}] $yp1 $low 0
+drop [expr {$x1 + 2.09}] $yn1 $low 0
+drop [expr {$x1 + 2.35}] $yp1 $low 0
+via [expr {$x1 + 2.22}] $low 1
+drop [expr {$x1 + 2.92}] $yn1 $low
 drop [expr {$x1 + 4.35}] $yn1 $low
+drop [expr {$x1 + 5.77}] $yp1 $low
 via 8.4 $low 2
 metal m3 8.3 -2.5 8.5 $low
 pin N1 m2 5.8 [expr {$low - 0.1}] 6.3 [expr {$low + 0.1}]
@@ -197,13 +199,12 @@ pin N1 m2 5.8 [expr {$low - 0.1}] 6.3 [expr {$low + 0.1}]
 # The bus steps down between the tubs, so that it stays clear of HOLD in the
 # N2 tub, and leaves in metal3 under the tub for its tab under C02.
 set step [expr {$x1 + $w1 + 1.5}]
-metal m2 [expr {$x1 + 1.9}] [expr {$high - 0.1}] [expr {$step + 0.2}] [expr {$high + 0.1}]
+metal m2 [expr {$x1 + 3.45}] [expr {$high - 0.1}] [expr {$step + 0.2}] [expr {$high + 0.1}]
 metal m2 $step [expr {$low - 0.1}] [expr {$step + 0.2}] [expr {$high + 0.1}]
 metal m2 $step [expr {$low - 0.1}] [expr {$x2 + 4.65}] [expr {$low + 0.1}]
-metal m1 [expr {$x1 + 1.905}] $yn1 [expr {$x1 + 2.245}] $yp1
-via [expr {$x1 + 2.075}] $high 1
-metal m1 [expr {$x1 + 4.965}] $yn1 [expr {$x1 + 5.335}] $yp1
-via [expr {$x1 + 5.15}] $high 1
+metal m1 [expr {$x1 + 3.475}] $yn1 [expr {$x1 + 3.905}] $yp1
+via [expr {$x1 + 3.69}] $high 1
+drop [expr {$x1 + 5.18}] $yn1 $high
 metal m1 [expr {$x2 + 0.64}] [expr {$low - 0.11}] [expr {$x2 + 1.04}] $yp2
 via [expr {$x2 + 0.84}] $low 1
 drop [expr {$x2 + 1.46}] $yn2 $low
@@ -217,13 +218,15 @@ metal m3 [expr {$x2 + 4.4}] -2.6 29.9 -2.4
 pin N2 m2 [expr {$x1 + 3.5}] [expr {$high - 0.1}] [expr {$x1 + 4.0}] [expr {$high + 0.1}]
 
 # VG
-# It leaves the N2 tub in metal3 below the phase buses, far from HOLD.
-metal m1 [expr {$x2 + 2.145}] $yn2 [expr {$x2 + 2.455}] $yp2
+# SG2's PMOS reaches further left than its NMOS, so the two VG contacts meet in
+# metal2. VG leaves the N2 tub in metal3 below the phase buses, far from HOLD.
+metal m1 [expr {$x2 + 2.145}] $yn2 [expr {$x2 + 2.455}] [expr {$high + 0.11}]
 via [expr {$x2 + 2.3}] $high 1
-metal m2 [expr {$x2 + 1.85}] [expr {$high - 0.15}] [expr {$x2 + 2.45}] [expr {$high + 0.15}]
-via [expr {$x2 + 2.0}] $high 2
-metal m3 [expr {$x2 + 1.9}] 1.2 [expr {$x2 + 2.1}] $high
-pin VG m3 [expr {$x2 + 1.9}] 1.2 [expr {$x2 + 2.1}] 1.6
+via [expr {$x2 + 1.47}] [expr {$yp2 - 0.17}] 1
+metal m2 [expr {$x2 + 1.32}] [expr {$high - 0.15}] [expr {$x2 + 2.45}] [expr {$yp2 - 0.02}]
+via [expr {$x2 + 1.8}] $high 2
+metal m3 [expr {$x2 + 1.7}] 1.2 [expr {$x2 + 1.9}] $high
+pin VG m3 [expr {$x2 + 1.7}] 1.2 [expr {$x2 + 1.9}] 1.6
 
 # HOLD
 # Magic gives a dummy whose drain is its source a single terminal, and
@@ -259,8 +262,8 @@ dict for {name y} $bus {
     pin $name m2 1.0 [expr {$y - 0.13}] 1.5 [expr {$y + 0.13}]
 }
 foreach {x pad name} [list 7.3 [expr {$yn1 - 0.52}] P1 \
-        [expr {$x1 + 2.505}] [expr {$yn1 - 0.37}] PG \
-        [expr {$x1 + 3.335}] [expr {$yn1 - 0.37}] P1B \
+        [expr {$x1 + 2.505}] [expr {$yn1 - 0.37}] P1B \
+        [expr {$x1 + 3.335}] [expr {$yn1 - 0.37}] PG \
         [expr {$x1 + 4.765}] [expr {$yn1 - 0.52}] P2 \
         [expr {$x2 + 2.715}] [expr {$yn2 - 0.37}] PG \
         [expr {$x2 + 3.545}] [expr {$yn2 - 0.37}] P2B \
@@ -271,10 +274,10 @@ foreach {x pad name} [list 7.3 [expr {$yn1 - 0.52}] P1 \
     via $x $y 1
 }
 foreach {x pad name} [list 5.36 [expr {$yp1 + 0.305}] P1B \
-        [expr {$x1 + 2.505}] [expr {$yp1 + 0.305}] PGB \
-        [expr {$x1 + 3.395}] [expr {$yp1 + 0.305}] P1 \
-        [expr {$x1 + 4.48}] [expr {$yp1 + 0.37}] P2B \
-        [expr {$x2 + 2.745}] [expr {$yp2 + 0.305}] PGB \
+        [expr {$x1 + 1.905}] [expr {$yp1 + 0.305}] P1 \
+        [expr {$x1 + 2.99}] [expr {$yp1 + 0.37}] P2B \
+        [expr {$x1 + 4.7}] [expr {$yp1 + 0.305}] PGB \
+        [expr {$x2 + 2.33}] [expr {$yp2 + 0.305}] PGB \
         [expr {$x2 + 3.605}] [expr {$yp2 + 0.37}] P2 \
         [expr {$x2 + 6.24}] [expr {$yp2 + 0.305}] P3B \
         [expr {$x2 + 9.68}] [expr {$yp2 + 0.305}] P3] {
@@ -284,6 +287,11 @@ foreach {x pad name} [list 5.36 [expr {$yp1 + 0.305}] P1B \
     metal m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] $top
     via $x $y 2
 }
+
+# The 0.15 um PMOS of SG1 and of the stage 1 dummy each raise the thick oxide
+# around their contacts, and the two raised parts would leave a 0.42 um notch
+# over stage 2's PMOS (TGO.e). A mask hint fills it.
+property MASKHINTS_THKOX "[expr {$x1 + 1.0}] [expr {$yp1 + 0.4}] [expr {$x1 + 3.3}] [expr {$yp1 + 0.75}]"
 
 select top cell
 gds write sw3

@@ -84,6 +84,6 @@ def test_alter_lines_follow_the_one_list():
     assert gen_droop.alter_lines("xw", "washold") == [
         "alter @r.xw.xsw.x3.r1[resistance]=1k",
         "alter @r.xw.xsw.x0.r1[resistance]=1k",
-        "alter @r.xw.xsw.x8.r1[resistance]=1k",
+        "alter @r.xw.xsw.x10.r1[resistance]=1k",
     ]
     assert gen_droop.START < gen_droop.RAMP_AT

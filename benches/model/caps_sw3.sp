@@ -13,7 +13,9 @@ Vwin WIN 0 dc {vdd/2} ac 0
 Vn1 N1 0 dc {vdd/2} ac 0
 Vn2 N2 0 dc {vdd/2} ac 0
 Vhold HOLD 0 dc {vdd/2} ac 0
-Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B HOLD VSS VDD sw3
+* VG is driven, as VOUT drives it in washold, so SG2 adds to the N2 column only.
+Vvg VG 0 dc {vdd/2} ac 0
+Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B VG VSS VDD sw3
 Xtubs N1 N2 VSS sw3tubs
 
 * The cap_cmim resistors keep their 55 mOhm here, because the small-signal current must

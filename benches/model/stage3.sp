@@ -14,7 +14,9 @@ Efollow FOLLOW 0 HOLD 0 1
 Vdv N2 FOLLOW 0
 Ein N1 0 N2 0 1
 Ewin WIN 0 N2 0 1
-Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B HOLD VSS VDD sw3
+* VG follows HOLD from its own source. washold feeds SG2's off current from VOUT,
+* so it stays out of the current into HOLD.
+Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B FOLLOW VSS VDD sw3
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ c1 m b 1p
 .subckt fakesw hold n1 n2
 x3 n1 0 fakecmim
 x0 n2 0 fakecmim
-x8 hold 0 fakecmim
+x10 hold 0 fakecmim
 .ends fakesw
 
 * washold: 0.1 mV x (1+2 stored) x (1+held) in 100 ms, 0.05 mV x held across the ramp

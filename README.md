@@ -4,6 +4,8 @@ washold is a long-retention analog sample-and-hold for the baseline-restore path
 
 A write buffer drives a three-stage passive switch onto the hold capacitor, and a read buffer copies the held voltage out. Stage 1 is a standard transmission gate. Stages 2 and 3 sit in isolated tubs tied to their input nodes N1 and N2, each node carrying a small cmim C0, so in hold the inner devices see almost no drain-to-source voltage and no junction bias. This follows the multi-stage low-leakage switch letter (section "Low-leakage switch architecture"). A beta multiplier biases both buffers, and a driver turns the SAMPLE clock into the three switch phases.
 
+Beyond the specification, GUARD selects a guarded hold. Two small guard switches, SG1 in the N1 tub and SG2 in the N2 tub, then join N2 and N1 to VOUT during hold, so that stage 3 and the junctions on HOLD see only the read buffer's offset. With GUARD low the guards stay open, and every locked row is judged in that passive mode.
+
 ```
               +--------------------- bias (beta multiplier, start-up) ------------+
               |  NB PB NC PC                                                      |
@@ -11,7 +13,9 @@ A write buffer drives a three-stage passive switch onto the hold capacitor, and 
  VIN ---[wbuf]--- WIN --[stage 1]-- N1 --[stage 2]-- N2 --[stage 3]-- HOLD ---[rbuf]--- VOUT
                           TG std     |     tub at N1  |     tub at N2  |
                                     C0 0.75 pF      C0 1.25 pF       CH 2 pF
- SAMPLE --[drv]-- P1 P1B  P2 P2B  P3 P3B
+                                     |                |
+                                     +----[SG1]-------+----[SG2]---- VOUT
+ SAMPLE GUARD --[drv]-- P1 P1B  P2 P2B  P3 P3B  PG PGB
 ```
 
 ## Ports
