@@ -18,6 +18,14 @@ Vwin WSRC 0 {vdd/2}
 Rwin WSRC WIN 10k
 Xsw VDD 0 WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B HOLD PG PGB sw3
 
+* TRACK LEVELS
+* Newton starts from the track levels of the driver. With the guards on its load, gmin
+* stepping at 1e-18 S lost the operating point at tt and ff_hot on the extracted switch.
+.nodeset v(p3)={vdd} v(p2)={vdd} v(p1)={vdd} v(p3b)=0 v(p2b)=0 v(p1b)=0 v(pg)=0 v(pgb)={vdd}
+.nodeset v(xdrv.sb)=0 v(xdrv.s0)={vdd} v(xdrv.gb)=0 v(xdrv.gd)={vdd}
+.nodeset v(xdrv.d3)={vdd} v(xdrv.d2)={vdd} v(xdrv.d1)={vdd} v(xdrv.d0)={vdd}
+.nodeset v(xdrv.xsel.h)={vdd} v(xdrv.xsel.hb)=0 v(xdrv.g)=0
+
 .control
 set num_threads=1
 * gmin is 1e-18 S because drv_ua is a leakage figure.

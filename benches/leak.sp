@@ -10,36 +10,38 @@ VP2 P2 0 0
 VP2B P2B 0 {vdd}
 VP3 P3 0 0
 VP3B P3B 0 {vdd}
+VPG PG 0 0
+VPGB PGB 0 {vdd}
 
 * STAGE 1 AND HOLD, NEIGHBOURS EQUAL
 VW1L W1L 0 {vhigh}
 VA1L A1L 0 {vlow}
 VB1L B1L 0 {vlow}
 VH1L H1L 0 {vlow}
-XS1L VDD VSS W1L A1L B1L H1L P1 P1B P2 P2B P3 P3B H1L VSS VDD sw3
+XS1L VDD VSS W1L A1L B1L H1L P1 P1B P2 P2B P3 P3B H1L PG PGB sw3
 VW1H W1H 0 {vlow}
 VA1H A1H 0 {vhigh}
 VB1H B1H 0 {vhigh}
 VH1H H1H 0 {vhigh}
-XS1H VDD VSS W1H A1H B1H H1H P1 P1B P2 P2B P3 P3B H1H VSS VDD sw3
+XS1H VDD VSS W1H A1H B1H H1H P1 P1B P2 P2B P3 P3B H1H PG PGB sw3
 
 * STAGE 2, N1 MOVED BY DV EITHER WAY
 VA2LM A2LM 0 {vlow-dv}
 VB2LM B2LM 0 {vlow}
 VW2LM W2LM 0 {vlow}
-XG2LM VDD VSS W2LM A2LM B2LM B2LM P1 P1B P2 P2B P3 P3B B2LM VSS VDD sw3
+XG2LM VDD VSS W2LM A2LM B2LM B2LM P1 P1B P2 P2B P3 P3B B2LM PG PGB sw3
 VA2LP A2LP 0 {vlow+dv}
 VB2LP B2LP 0 {vlow}
 VW2LP W2LP 0 {vlow}
-XG2LP VDD VSS W2LP A2LP B2LP B2LP P1 P1B P2 P2B P3 P3B B2LP VSS VDD sw3
+XG2LP VDD VSS W2LP A2LP B2LP B2LP P1 P1B P2 P2B P3 P3B B2LP PG PGB sw3
 VA2HM A2HM 0 {vhigh-dv}
 VB2HM B2HM 0 {vhigh}
 VW2HM W2HM 0 {vhigh}
-XG2HM VDD VSS W2HM A2HM B2HM B2HM P1 P1B P2 P2B P3 P3B B2HM VSS VDD sw3
+XG2HM VDD VSS W2HM A2HM B2HM B2HM P1 P1B P2 P2B P3 P3B B2HM PG PGB sw3
 VA2HP A2HP 0 {vhigh+dv}
 VB2HP B2HP 0 {vhigh}
 VW2HP W2HP 0 {vhigh}
-XG2HP VDD VSS W2HP A2HP B2HP B2HP P1 P1B P2 P2B P3 P3B B2HP VSS VDD sw3
+XG2HP VDD VSS W2HP A2HP B2HP B2HP P1 P1B P2 P2B P3 P3B B2HP PG PGB sw3
 
 * STAGE 3, N2 MOVED BY DV EITHER WAY
 * VG sits at the HOLD level from its own source, because washold feeds SG2's off
@@ -49,19 +51,19 @@ VG3H G3H 0 {vhigh}
 VB3LM B3LM 0 {vlow-dv}
 VH3LM H3LM 0 {vlow}
 VA3LM A3LM 0 {vlow}
-XG3LM VDD VSS A3LM A3LM B3LM H3LM P1 P1B P2 P2B P3 P3B G3L VSS VDD sw3
+XG3LM VDD VSS A3LM A3LM B3LM H3LM P1 P1B P2 P2B P3 P3B G3L PG PGB sw3
 VB3LP B3LP 0 {vlow+dv}
 VH3LP H3LP 0 {vlow}
 VA3LP A3LP 0 {vlow}
-XG3LP VDD VSS A3LP A3LP B3LP H3LP P1 P1B P2 P2B P3 P3B G3L VSS VDD sw3
+XG3LP VDD VSS A3LP A3LP B3LP H3LP P1 P1B P2 P2B P3 P3B G3L PG PGB sw3
 VB3HM B3HM 0 {vhigh-dv}
 VH3HM H3HM 0 {vhigh}
 VA3HM A3HM 0 {vhigh}
-XG3HM VDD VSS A3HM A3HM B3HM H3HM P1 P1B P2 P2B P3 P3B G3H VSS VDD sw3
+XG3HM VDD VSS A3HM A3HM B3HM H3HM P1 P1B P2 P2B P3 P3B G3H PG PGB sw3
 VB3HP B3HP 0 {vhigh+dv}
 VH3HP H3HP 0 {vhigh}
 VA3HP A3HP 0 {vhigh}
-XG3HP VDD VSS A3HP A3HP B3HP H3HP P1 P1B P2 P2B P3 P3B G3H VSS VDD sw3
+XG3HP VDD VSS A3HP A3HP B3HP H3HP P1 P1B P2 P2B P3 P3B G3H PG PGB sw3
 
 * TUBS TO SUBSTRATE, DRAWN SIZES
 VT1L T1L 0 {vlow}

@@ -20,7 +20,9 @@ vp3 p3 VSS 0
 vp1b p1b VSS {vdd}
 vp2b p2b VSS {vdd}
 vp3b p3b VSS {vdd}
-xsw VDD VSS win n1 n2 hold p1 p1b p2 p2b p3 p3b hold VSS VDD sw3
+vpg pg VSS 0
+vpgb pgb VSS {vdd}
+xsw VDD VSS win n1 n2 hold p1 p1b p2 p2b p3 p3b hold pg pgb sw3
 xtubs n1 n2 VSS sw3tubs                                 ; tub junctions, as placed one level up
 
 * DC KEEPERS

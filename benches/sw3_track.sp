@@ -13,10 +13,12 @@ VP2 p2 0 {vdd}
 VP2B p2b 0 0
 VP3 p3 0 {vdd}
 VP3B p3b 0 0
+VPG pg 0 0                ; guards open
+VPGB pgb 0 {vdd}
 
 * SWITCH
 VWIN win 0 PWL(0 0.65 1u 0.65 1.001u 2.65 51u 2.65 51.001u 0.65 101u 0.65)
-Xsw vdd vss win n1 n2 hold p1 p1b p2 p2b p3 p3b hold vss vdd sw3
+Xsw vdd vss win n1 n2 hold p1 p1b p2 p2b p3 p3b hold pg pgb sw3
 Xtubs n1 n2 vss sw3tubs
 Berr err 0 V='abs(v(hold) - v(win))'
 

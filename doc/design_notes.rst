@@ -25,7 +25,8 @@ Driver
 - **The stage 1 pair skewed by 0.64 ns.** The long starved gates loaded the inverter of the P path. A three-times inverter and a twice-size transmission gate in drvphase1 brought the skew back to 0.15 ns.
 - **Opening edges came out at 0.5 ns and moved with the switch sizes.** Weak 0.6 um output devices into 55 fF of cmim now set them near 1.7 ns, independent of sw3.
 - **The operating point failed in 2 of 30 mismatch samples at gmin = 1e-18.** The hold-side switch nodes float in hold. Every whole-circuit bench now starts in track, so the operating point has no floating node.
-- **A three-input NOR for the guard phase stopped the operating point.** PG was first made as NOR(S0, D0, not GUARD), a static gate with three PMOS in series. The drv bench at tt (schematic, gmin 1e-18 S) then failed its operating point, the transient fallback included ("timestep too small"), while the same deck with an inverter in the NOR's place reached it by gmin stepping. The selection is now made by pass gates and single pull devices in drvguard, and the bench reaches its operating point through the transient fallback with guard_gap at 19.2 ns.
+- **A three-input NOR for the guard phase stopped the operating point.** PG was first made as NOR(S0, D0, not GUARD), a static gate with three PMOS in series. The drv bench at tt (schematic, gmin 1e-18 S) then failed its operating point, the transient fallback included ("timestep too small"), while the same deck with an inverter in the NOR's place reached it by gmin stepping. The selection is now made by pass gates and single pull devices in drvguard, and guard_gap read 19.2 ns at tt.
+- **The drv bench lost its operating point with the guards on its load.** On the extracted switch, gmin stepping and source stepping at 1e-18 S failed at tt and ff_hot, and at ff_hot the transient fallback stopped with "timestep too small". The deck now sets the driver's nodes to their track levels with .nodeset, and the operating point converges directly at tt, ss_cold and ff_hot, where guard_gap reads 15.8 ns to 23.8 ns.
 - **Slow settling looked like static current.** The driver seemed to draw 155 nA because the slow ramp was still moving in the measured window. The windows were moved well after each edge.
 
 Buffers
@@ -63,6 +64,7 @@ Model
 - **Stage 1 columns that ended short of the vnode range stopped the solver.** The first interpolation dropped such a column, so the current jumped as N1 crossed its end, and the Radau solver stopped on its minimum step at tt and sf for a stored 1.44 V after 1 s. A missing row now takes the current of the nearest column in dv, which keeps the surface continuous, and a test covers the edge.
 - **Two stages beat three in the model.** With equal total capacitance the model gives k = 2 about 1.5 times the improvement of k = 3 at every corner (model bench at 70 C). The floor of both ladders is the tub current of the last inner node carried onto HOLD by the last stage, and at k = 2 that node holds all 2 pF of inner capacitance instead of the 1.25 pF of N2. A third stage pays off only where stage 1 dominates, at a stored 0.2 V. The design keeps three stages, and the datasheet states the prediction as it is.
 - **The inner nodes' start offsets are smaller in the model.** The transistor N2 steps by -1.39 mV on the opening edge at ff_hot, the model by -0.14 mV, because each stage's input-side charge is shared through the stages that are still closed, which the model leaves out. This is the most likely cause of the remaining +8.6 % at a stored VDD-0.2 V (ff_hot).
+- **The sw3 tables lost points near the ends of the range once the guards were drawn.** The model bench at 70 C stopped on "Transient op started" at every corner in the stage 1 table, at points with N1 near VDD and WIN far below it, and at tt in the stage 3 table on sweeps to -0.3 V. The same sweeps converged with the two guard PMOS left out of the deck, and neither a finer step, itl2 nor gminsteps cured them. The stage tables now run with abstol 1e-17 A, which moved the converged currents of the stage 1 table at tt by at most 0.09 fA (4.2 %), and PG and PGB come from sources of their own, as the other phases do. The model bench then passes at all five corners (agreement 0.082 to 0.208, rel_err 0.056 to 0.103).
 - **The error map at 37 C jumps between stored levels.** At ff_hot the model's droop after 1 s moves by up to 18.7 uV from one stored level to the next while the hold-phase input moves it by 2.6 uV at most (make error-map at ecb6cf1). At 37 C the N2 tub draws about 6 fA and stage 3 passes well under 1 fA, and we suspect that the bench tables do not resolve currents that small from one level to the next. The same run shows the model 2.5 to 15 times below the transistors after 100 ms at 37 C (0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV), which the 50 uV floor of the agreement row hides. Neither cause has been tested, nothing is fixed, and the datasheet gives the 37 C map for the order of the droop only.
 - **The agreement row could not see a model of zero droop.** model_agreement divides each error by the larger of 25 % and 50 uV, and every washold point lies under 200 uV at 70 C, so at ss_cold, with nine points between 34.2 uV and 43.6 uV on the earlier extraction, a model that returned zero droop would have passed. The model bench now prints rel_err, the largest |model - transistors| / transistors of the k = 3 droop after 100 ms over the grid points where the transistors droop by more than 10 uV, with each point's error on its own line, and our own row model_relative holds it to 0.25. A grid with no such point fails the bench. The model bench at 70 C (signoff sim, extracted switch, pre_layout=1) reads 0.082 at ff_hot, at a stored VDD-0.2 V where the model is 8 % high, and 0.117 at ss_cold, at a stored 0.2 V where it is 12 % high.
 
@@ -105,7 +107,7 @@ Layout
        - 1.24 + 0.70 (tap) + 0.21 + 7.95 + 1.24 = 11.34 um
        - 1.24 + 0.70 (tap) + 0.21 + 8.78 (one NMOS diffusion) + 1.24 = 12.17 um
 
-  The N1 tub grew by 14.5 % and the N2 tub by 7.3 %, and cells/sw3tubs.spice holds the new sizes.
+  The N1 tub grew by 14.5 % and the N2 tub by 7.3 %, and cells/sw3tubs.spice holds the new sizes. In the droop bench at ff_hot and 70 C (extracted switch, default overlap, passive hold) the droop rose from 0.252 mV to 0.263 mV at a stored 0.2 V and from 0.130 mV to 0.140 mV at VDD-0.2 V, and tg_ratio_level fell from 4.61 to 4.29. The leak bench there reads 289 fA and 420 fA for the two tubs, against 268 fA and 399 fA.
 - **A short guard PMOS leaked 6 pS at the top of the range.** The first guards had PMOS of 0.15/0.45 um. In passive hold their gates sit at VDD, only 0.2 V beyond a source at VDD-0.2 V, and the leak bench on the extracted switch (ff_hot, 70 C, default overlap, VG on HOLD) read g3 = 6.18 pS and g2 = 6.62 pS against 0.332 pS and 1.60 pS without the guards. With VG on HOLD, the model's stage 3 table would also have put that current onto HOLD, where washold takes it from VOUT. The PMOS of SG2 is now 1.28 um long and that of SG1 1.7 um, as far as the rings allow without a wider tub (a lone device of 0.15 um at 0.45, 0.9 and 1.5 um passed 6.6, 1.1 and 0.42 pS in an operating point at ff and 70 C). The stage 3 rows of the leak bench and the model's stage 3 and capacitance tables drive VG from a source of its own, so g3 reads 0.332 pS again and g2 1.87 pS, the rise being the GIDL of SG1's PMOS.
 - **The thick oxide of SG1's PMOS left a notch.** Each 0.15 um PMOS raises the generated ThickGateOx around its contacts. With SG1 beside stage 2's PMOS, the raised parts of SG1 and of the stage 1 dummy stood 0.42 um apart, and DRC found one TGO.e error (signoff run signoff/sw3.toml). A MASKHINTS_THKOX rectangle over the gap fills it.
 - **VG's Metal2 pad left a notch.** The pad under VG's via stack was drawn 0.28 um tall, 10 nm less than the pads of the kit's via procedure, and DRC found two M2.b errors (signoff run signoff/sw3.toml). The pad is now 0.30 um tall.

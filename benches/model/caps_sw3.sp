@@ -7,6 +7,8 @@ VP2 P2 0 0
 VP2B P2B 0 {vdd}
 VP3 P3 0 0
 VP3B P3B 0 {vdd}
+VPG PG 0 0
+VPGB PGB 0 {vdd}
 
 * SWITCH NODES AT MID-SUPPLY, ONE DRIVEN AT A TIME
 Vwin WIN 0 dc {vdd/2} ac 0
@@ -15,7 +17,7 @@ Vn2 N2 0 dc {vdd/2} ac 0
 Vhold HOLD 0 dc {vdd/2} ac 0
 * VG is driven, as VOUT drives it in washold, so SG2 adds to the N2 column only.
 Vvg VG 0 dc {vdd/2} ac 0
-Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B VG VSS VDD sw3
+Xsw VDD VSS WIN N1 N2 HOLD P1 P1B P2 P2B P3 P3B VG PG PGB sw3
 Xtubs N1 N2 VSS sw3tubs
 
 * The cap_cmim resistors keep their 55 mOhm here, because the small-signal current must
