@@ -107,7 +107,7 @@ Layout
        - 1.24 + 0.70 (tap) + 0.21 + 7.95 + 1.24 = 11.34 um
        - 1.24 + 0.70 (tap) + 0.21 + 8.78 (one NMOS diffusion) + 1.24 = 12.17 um
 
-  The N1 tub grew by 14.5 % and the N2 tub by 7.3 %, and cells/sw3tubs.spice holds the new sizes. In the droop bench at ff_hot and 70 C (extracted switch, default overlap, passive hold) the droop rose from 0.252 mV to 0.263 mV at a stored 0.2 V and from 0.130 mV to 0.140 mV at VDD-0.2 V, and tg_ratio_level fell from 4.61 to 4.29. The leak bench there reads 289 fA and 420 fA for the two tubs, against 268 fA and 399 fA.
+  The N1 tub grew by 14.5 % and the N2 tub by 7.3 %, and cells/sw3tubs.spice holds the new sizes. In the droop bench at ff_hot and 70 C (extracted switch, default overlap, passive hold) the droop rose from 0.252 mV to 0.263 mV at a stored 0.2 V and from 0.130 mV to 0.140 mV at VDD-0.2 V, and tg_ratio_level fell from 4.61 to 4.29. The leak bench there reads 289 fA and 420 fA for the two tubs, against 268 fA and 399 fA. SG1 adds about half of stage 2's paths between N1 and N2, its PMOS's GIDL and its NMOS's N2 diffusion in the N1 tub. The longhold bench at ff_hot and 70 C gives 146.8 mV between the inner nodes at 150 ms, against 157.3 mV, and the droop1s bench at ff_hot and 37 C gives 2110 uV against 1672 uV, at a stored 0.2 V, where stage 1 pumps N1 up by 0.38 V in 1 s. Left out of that deck for one grid point, SG1's NMOS accounts for 55 uV of the rise (2062 uV against 2007 uV). The stretch row droop_1s_37c was missed by the passive hold before the guards too.
 - **A short guard PMOS leaked 6 pS at the top of the range.** The first guards had PMOS of 0.15/0.45 um. In passive hold their gates sit at VDD, only 0.2 V beyond a source at VDD-0.2 V, and the leak bench on the extracted switch (ff_hot, 70 C, default overlap, VG on HOLD) read g3 = 6.18 pS and g2 = 6.62 pS against 0.332 pS and 1.60 pS without the guards. With VG on HOLD, the model's stage 3 table would also have put that current onto HOLD, where washold takes it from VOUT. The PMOS of SG2 is now 1.28 um long and that of SG1 1.7 um, as far as the rings allow without a wider tub (a lone device of 0.15 um at 0.45, 0.9 and 1.5 um passed 6.6, 1.1 and 0.42 pS in an operating point at ff and 70 C). The stage 3 rows of the leak bench and the model's stage 3 and capacitance tables drive VG from a source of its own, so g3 reads 0.332 pS again and g2 1.87 pS, the rise being the GIDL of SG1's PMOS.
 - **The thick oxide of SG1's PMOS left a notch.** Each 0.15 um PMOS raises the generated ThickGateOx around its contacts. With SG1 beside stage 2's PMOS, the raised parts of SG1 and of the stage 1 dummy stood 0.42 um apart, and DRC found one TGO.e error (signoff run signoff/sw3.toml). A MASKHINTS_THKOX rectangle over the gap fills it.
 - **VG's Metal2 pad left a notch.** The pad under VG's via stack was drawn 0.28 um tall, 10 nm less than the pads of the kit's via procedure, and DRC found two M2.b errors (signoff run signoff/sw3.toml). The pad is now 0.30 um tall.
