@@ -36,7 +36,7 @@ foreach share 0 1
   * current. 1 kOhm keeps the RC near 2 ns. A reset restores it, so it is set each time.
   alter @r.xdut.xsw.x3.r1[resistance]=1k
   alter @r.xdut.xsw.x0.r1[resistance]=1k
-  alter @r.xdut.xsw.x8.r1[resistance]=1k
+  alter @r.xdut.xsw.x10.r1[resistance]=1k
   let stop = @vend[dc]
   let largest = @vpassive[dc] / 100
   save v(xdut.hold) v(xdut.n2) v(out) v(guard)

@@ -11,7 +11,9 @@ washold is an analog sample-and-hold with long retention, for the baseline-resto
     VIN ---[wbuf]--- WIN --[stage 1]-- N1 --[stage 2]-- N2 --[stage 3]-- HOLD ---[rbuf]--- VOUT
                              TG std     |     tub at N1  |     tub at N2  |
                                        C0 0.75 pF      C0 1.25 pF       CH 2 pF
-    SAMPLE --[drv]-- P1 P1B  P2 P2B  P3 P3B
+                                        |                |
+                                        +----[SG1]-------+----[SG2]---- VOUT
+    SAMPLE GUARD --[drv]-- P1 P1B  P2 P2B  P3 P3B  PG PGB
 
 Ports
 -----
@@ -32,6 +34,9 @@ Ports
    * - SAMPLE
      - input
      - CMOS levels. High tracks and low holds. A track pulse must last at least 30 us.
+   * - GUARD
+     - input
+     - CMOS levels. Low holds passively, the mode that every figure of this datasheet describes. High joins N2 and N1 to VOUT through the guard switches during hold. A change while tracking takes effect at the next hold.
    * - VOUT
      - output
      - held voltage, into up to 5 pF
