@@ -253,7 +253,7 @@ def main():
         lines.append(f"{seed:5d} {sign:>9} {values[0]:+15.3f} mV {values[1]:+10.3f} mV {bench_text:>24}")
     lines += ["", "Droop in uV, signed, with the offset and the lowest N2 of the hold. Below 0 V N2 would forward-bias "
               "its tub.", ""]
-    header = f"{'seed':>5} {'temp':>5} {'stored':>10} {'mode':>8} " + "".join(f"{f'{time:g} s':>10}" for time in TIMES)
+    header = f"{'seed':>5} {'temp':>5} {'stored':>10} {'mode':>8} " + "".join(f"{f'{time:g} s':>11}" for time in TIMES)
     lines.append(header + f"{'offset':>11} {'N2 low':>8}")
     summary = {}
     for (sign, seed, temp, level_name, mode), (figures, errors) in sorted(results.items(), key=lambda item: (
@@ -266,7 +266,7 @@ def main():
             failures.append(f"seed {seed}, {temp} C, stored {level_name}, {mode}: {reason}")
             continue
         summary[(seed, temp, level_name, mode)] = droops
-        lines.append(where + "".join(f"{value:10.2f}" for value in droops)
+        lines.append(where + "".join(f"{value:11.1f}" for value in droops)
                      + f"{figures.get('offset_mv', float('nan')):+8.3f} mV {figures.get('n2_low_v', float('nan')):7.3f} V")
 
     lines += ["", "Where the guard starts to pay (the guarded droop below the passive one in magnitude):", ""]
