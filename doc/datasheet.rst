@@ -92,11 +92,11 @@ Every figure in this datasheet names the run that made it, from this table.
      - ``make error-map`` on a clean checkout of commit ecb6cf1, which runs ``signoff sim signoff/washold.toml model --corner tt,ss_cold,ff_hot,sf,fs --at temp=37,70 --samples 0 -j 4`` and solves the model on each folder. Its netlists are those of R1, since 6aca9df adds only the record of this run. The record is doc/records/error_map.txt.
      - 22:25 to 22:31 UTC, 24 December 2026
    * - R3
-     - ``signoff sim signoff/washold.toml BENCH`` for gdroop, gdroop1s, gtoggle, func and stability, one bench at a time and at most two runs at once, on commit cf4fd7d of the guarded hold (func at fs with the nodeset of the next commit). sw3 and tgref come from the guard layout, extracted by ``make layout``. layout/extract.tcl at this commit still writes pre_layout=0 on every device, so pre_layout=0 was deleted by hand from every sg13_hv_pmos of both netlists in build/pex, which puts them on the kit's default overlap. The far ends of the shorted dummies are at zero area, as extracted. Every other block is simulated from its schematic.
+     - ``signoff sim signoff/washold.toml BENCH`` for gdroop, gdroop1s, gtoggle, func and stability, one bench at a time and at most two runs at once, on commit cf4fd7d of the guarded hold, with the first guard layout (e40acd2), and func at fs with the nodeset of the next commit. sw3 and tgref come from that layout, extracted by ``make layout``. layout/extract.tcl at this commit still writes pre_layout=0 on every device, so pre_layout=0 was deleted by hand from every sg13_hv_pmos of both netlists in build/pex, which puts them on the kit's default overlap. The far ends of the shorted dummies are at zero area, as extracted. Every other block is simulated from its schematic.
      - 01:50 to 03:10 UTC, 25 December 2026
-   * - R4
-     - The model bench at ff_hot and 70 C on the netlists of R3, run by hand from build/ with a copy of benches/model in which stage1.sp to stage3.sp tie VG to FOLLOW, the copy of the swept node, in place of HOLD, and stage1.sp uses ngspice's default gmin stepping. The committed stage decks fall back to a transient operating point on the guard netlist, which voids the model bench (see Open rows).
-     - 02:55 UTC, 25 December 2026
+   * - R5
+     - ``signoff sim signoff/washold.toml BENCH --corner ff_hot`` for gdroop, gtoggle (every corner), func, stability, gdroop1s (30 samples at 37 C and 70 C) and model (70 C and 37 C), on the merge 5eddfc6 with the final guard layout. Its extraction keeps the kit's default overlap on every device and measures both ends of each shorted dummy. At 37 C the model bench stopped after its tables, because no grid point droops by more than the 10 uV that rel_err needs, and the guarded figures at 37 C were solved by hand from those tables with guarded_figures of the bench.
+     - 03:35 to 04:10 UTC, 25 December 2026
 
 Figures
 -------
@@ -548,15 +548,17 @@ Rows of our own for the guarded hold, from R3. Where the row names no seeds, wor
      - layout
      - R3
 
-Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
+Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most.
 
-The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. On the pre-guard netlist (extracted switch at pre_layout=0, ff_hot, 70 C) it gave 32.2 uV and 322 uV. In R4 it gives 68.6 uV after 100 ms and 687 uV after 1 s, against the 68 uV that the slope of the transistors gives at 4.47 mV. The stage tables of R4 at 37 C did not converge, so the model gives no guarded figure at 37 C. The transistors give 0.205 mV after 1 s at 37 C for an offset of 2.87 mV, 0.47 of the 0.440 mV at 70 C for 2.93 mV.
+The final guard layout, with longer guard PMOS, changes these figures little except the toggle step (R5, ff_hot unless named). guard_droop reads 1.21 uV and guard_ratio_level 927. guard_droop_1s reads 0.431 mV and guard_droop_1s_37c 0.206 mV over the 30 samples, again at sample 30. guard_toggle reads 27.7 uV (ss_cold) to 37.2 uV (ff_hot), where N2 ends 51.8 mV below VOUT at VDD-0.2 V, and the falling edge moves HOLD by up to 1.3 uV. function_guard reads 0.297 mV, vout_drop 663 mV and rbuf_guard_pm 57.2 deg. The mismatch runs of gdroop and the other corners of gdroop, func and stability were not repeated on this layout. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
 
-The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay. Its run at commit 2eec97d, on the netlists of R3, finds that the guard pays at or before 0.1 s at 70 C at both levels in both samples, and from about 0.36 s at 37 C. The latest case is a stored 0.2 V in the sample of positive offset (2.87 mV at 37 C), where the passive droop after 0.1 s is only 9.8 uV against 20.0 uV guarded. After 3 s at 70 C the guarded droop is at most 1.32 mV, against 11.2 mV to 37.2 mV passive. In R4 the model's curves cross near 14 ms at ff_hot and 70 C, with three sigma of offset.
+The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. In R5 it gives 70.1 uV after 100 ms and 702 uV after 1 s at 70 C, and 32.9 uV and 329 uV at 37 C. The slope of the transistors in R3 gives 68 uV after 100 ms at 70 C for the same offset, and gdroop1s in R3 gives 0.205 mV after 1 s at 37 C for 2.87 mV, which scales to 0.32 mV at 4.47 mV.
+
+The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay. Its run at commit 2eec97d, on the netlists of R3, finds that the guard pays at or before 0.1 s at 70 C at both levels in both samples, and from about 0.36 s at 37 C. The latest case is a stored 0.2 V in the sample of positive offset (2.87 mV at 37 C), where the passive droop after 0.1 s is only 9.8 uV against 20.0 uV guarded. After 3 s at 70 C the guarded droop is at most 1.32 mV, against 11.2 mV to 37.2 mV passive. In R5 the model's curves cross near 17 ms at ff_hot and 70 C, with three sigma of offset.
 
 .. figure:: plots/guard_time.png
 
-   Droop against hold time at ff_hot and 70 C from the model, passive (k = 3), guarded at three sigma of offset and the TG reference, each at its worst point after 100 ms. Made from R4.
+   Droop against hold time at ff_hot and 70 C from the model, passive (k = 3), guarded at three sigma of offset and the TG reference, each at its worst point after 100 ms. Made from R5.
 
 Pedestal
 --------
@@ -621,6 +623,6 @@ The guarded hold adds two more items to signoff/pending, from R3:
 - vout_drop, a row of our own, misses at 620 mV (ss_cold) to 663 mV (ff_hot) against 300 mV in both modes. On the falling full-range steps N2 leads HOLD down while the read buffer slews VOUT after it, so a diffusion of VOUT in the N2 tub is forward biased. No fix has been tried.
 - guard_droop_1s_37c, a stretch row of our own, misses at 0.205 mV against 0.2 mV, at a stored 0.2 V in the sample of largest offset (2.87 mV).
 
-On the guard netlist the model bench stops. Its stage decks tie VG to HOLD, and the first point of some sweeps then reaches only a transient operating point, which voids the run. This also puts the off current of SG2 into HOLD's table. R4 shows that tying VG to the copy of the swept node converges at 70 C, with stage 1 on default gmin stepping, but not at 37 C. Until the decks are changed, model_agreement has no value on the guard netlist.
+At 37 C the model bench stops after its tables in R5, because rel_err finds no grid point above 10 uV, so ``make error-map`` cannot run at 37 C until that case is handled.
 
 The model predicts that two stages would beat three (see Stages from one to four). No two-stage switch has been drawn or simulated, so that prediction is unchecked.

@@ -71,6 +71,7 @@ Model
 - **The sw3 tables lost points near the ends of the range once the guards were drawn.** The model bench at 70 C stopped on "Transient op started" at every corner in the stage 1 table, at points with N1 near VDD and WIN far below it, and at tt in the stage 3 table on sweeps to -0.3 V. The same sweeps converged with the two guard PMOS left out of the deck, and neither a finer step, itl2 nor gminsteps cured them. The stage tables now run with abstol 1e-17 A, which moved the converged currents of the stage 1 table at tt by at most 0.09 fA (4.2 %), and PG and PGB come from sources of their own, as the other phases do. The model bench then passes at all five corners (agreement 0.082 to 0.208, rel_err 0.056 to 0.103).
 - **The error map at 37 C jumps between stored levels.** At ff_hot the model's droop after 1 s moves by up to 18.7 uV from one stored level to the next while the hold-phase input moves it by 2.6 uV at most (make error-map at ecb6cf1). At 37 C the N2 tub draws about 6 fA and stage 3 passes well under 1 fA, and we suspect that the bench tables do not resolve currents that small from one level to the next. The same run shows the model 2.5 to 15 times below the transistors after 100 ms at 37 C (0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV), which the 50 uV floor of the agreement row hides. Neither cause has been tested, nothing is fixed, and the datasheet gives the 37 C map for the order of the droop only.
 - **The agreement row could not see a model of zero droop.** model_agreement divides each error by the larger of 25 % and 50 uV, and every washold point lies under 200 uV at 70 C, so at ss_cold, with nine points between 34.2 uV and 43.6 uV on the earlier extraction, a model that returned zero droop would have passed. The model bench now prints rel_err, the largest |model - transistors| / transistors of the k = 3 droop after 100 ms over the grid points where the transistors droop by more than 10 uV, with each point's error on its own line, and our own row model_relative holds it to 0.25. A grid with no such point fails the bench. The model bench at 70 C (signoff sim, extracted switch, pre_layout=1) reads 0.082 at ff_hot, at a stored VDD-0.2 V where the model is 8 % high, and 0.117 at ss_cold, at a stored 0.2 V where it is 12 % high.
+- **The model bench stops at 37 C.** rel_err takes the worst relative error over the grid points whose transistor droop exceeds 10 uV, and at ff_hot and 37 C after 100 ms there is none, so the bench exits with "no grid point droops by more than 10 uV" after writing its tables (signoff sim at 5eddfc6). The guarded figures at 37 C in the datasheet were solved by hand from those tables. Nothing is changed here, and make error-map cannot run at 37 C until rel_err handles an empty set.
 
 Layout
 ------
