@@ -554,7 +554,7 @@ The final guard layout, with longer guard PMOS, changes these figures little exc
 
 The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. In R5 it gives 70.1 uV after 100 ms and 702 uV after 1 s at 70 C, and 32.9 uV and 329 uV at 37 C. The slope of the transistors in R3 gives 68 uV after 100 ms at 70 C for the same offset, and gdroop1s in R3 gives 0.205 mV after 1 s at 37 C for 2.87 mV, which scales to 0.32 mV at 4.47 mV.
 
-The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay. Its run at commit 2eec97d, on the netlists of R3, finds that the guard pays at or before 0.1 s at 70 C at both levels in both samples, and from about 0.36 s at 37 C. The latest case is a stored 0.2 V in the sample of positive offset (2.87 mV at 37 C), where the passive droop after 0.1 s is only 9.8 uV against 20.0 uV guarded. After 3 s at 70 C the guarded droop is at most 1.32 mV, against 11.2 mV to 37.2 mV passive. In R5 the model's curves cross near 17 ms at ff_hot and 70 C, with three sigma of offset.
+The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay. Its run at commit beb569a, on the final guard layout of R5, finds that the guard pays at or before 0.1 s at 70 C at both levels in both samples, and from about 0.33 s at 37 C. The latest case is a stored 0.2 V in the sample of positive offset (2.87 mV at 37 C), where the passive droop after 0.1 s is only 9.5 uV against 20.1 uV guarded. After 3 s at 70 C the guarded droop is at most 1.29 mV, against 9.3 mV to 227 mV passive. In R5 the model's curves cross near 17 ms at ff_hot and 70 C, with three sigma of offset.
 
 .. figure:: plots/guard_time.png
 
