@@ -548,9 +548,9 @@ Rows of our own for the guarded hold, from R3. Where the row names no seeds, wor
      - layout
      - R3
 
-Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most.
+Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
 
-The final guard layout, with longer guard PMOS, changes these figures little except the toggle step (R5, ff_hot unless named). guard_droop reads 1.21 uV and guard_ratio_level 927. guard_droop_1s reads 0.431 mV and guard_droop_1s_37c 0.206 mV over the 30 samples, again at sample 30. guard_toggle reads 27.7 uV (ss_cold) to 37.2 uV (ff_hot), where N2 ends 51.8 mV below VOUT at VDD-0.2 V, and the falling edge moves HOLD by up to 1.3 uV. function_guard reads 0.297 mV, vout_drop 663 mV and rbuf_guard_pm 57.2 deg. The mismatch runs of gdroop and the other corners of gdroop, func and stability were not repeated on this layout. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
+The final guard layout, with longer guard PMOS, changes these figures little except the toggle step (R5, ff_hot unless named). guard_droop reads 1.21 uV and guard_ratio_level 927. guard_droop_1s reads 0.431 mV and guard_droop_1s_37c 0.206 mV over the 30 samples, again at sample 30. guard_toggle reads 27.7 uV (ss_cold) to 37.2 uV (ff_hot), where N2 ends 51.8 mV below VOUT at VDD-0.2 V, and the falling edge moves HOLD by up to 1.3 uV. function_guard reads 0.297 mV, vout_drop 663 mV and rbuf_guard_pm 57.2 deg. The mismatch runs of gdroop and the other corners of gdroop, func and stability were not repeated on this layout.
 
 The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. In R5 it gives 70.1 uV after 100 ms and 702 uV after 1 s at 70 C, and 32.9 uV and 329 uV at 37 C. The slope of the transistors in R3 gives 68 uV after 100 ms at 70 C for the same offset, and gdroop1s in R3 gives 0.205 mV after 1 s at 37 C for 2.87 mV, which scales to 0.32 mV at 4.47 mV.
 
