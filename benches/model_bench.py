@@ -47,6 +47,10 @@ class BenchFailure(Exception):
     pass
 
 
+class NoJudgedPoint(BenchFailure):
+    pass
+
+
 # ENVIRONMENT
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
@@ -421,7 +425,7 @@ def relative_errors(predicted, measured, floor=REL_FLOOR):
         if abs(transistor) > floor:
             errors[point] = abs(model - transistor) / abs(transistor)
     if not errors:
-        raise BenchFailure(f"no grid point droops by more than {1e6 * floor:g} uV")
+        raise NoJudgedPoint(f"no grid point droops by more than {1e6 * floor:g} uV")
     return errors
 
 
@@ -449,9 +453,16 @@ def figures(setting, points):
         predicted = {point: droop[(k, *point)] for point in grid}
         agreement.append(model.agreement(predicted, measured))
         if k == 3:
-            result["rel_points"] = [(point, predicted[point], measured[point], error)
-                                    for point, error in relative_errors(predicted, measured).items()]
-            result["rel_err"] = max(error for *_, error in result["rel_points"])
+            # At 37 C every point can lie under the floor. rel_err is then left out, so a row
+            # that judges it fails for a missing figure while the rest of the bench still serves.
+            try:
+                errors = relative_errors(predicted, measured)
+            except NoJudgedPoint as reason:
+                result["rel_points"], result["rel_missing"] = [], str(reason)
+            else:
+                result["rel_points"] = [(point, predicted[point], measured[point], error)
+                                        for point, error in errors.items()]
+                result["rel_err"] = max(error for *_, error in result["rel_points"])
         result[f"transistor_k{k}_mv"] = 1e3 * max(abs(value) for value in measured.values())
         result[f"model_k{k}_mv"] = 1e3 * max(abs(value) for value in predicted.values())
     result["agreement"] = max(agreement)
@@ -534,7 +545,10 @@ def main():
     for (stored, held), predicted, measured, error in result["rel_points"]:
         print(f"rel_err at stored {stored}, held {held}: model {1e6 * predicted:.4g} uV, "
               f"transistors {1e6 * measured:.4g} uV, error {error:.4f}")
-    print(f"rel_err = {result['rel_err']:.6g}")
+    if "rel_err" in result:
+        print(f"rel_err = {result['rel_err']:.6g}")
+    else:
+        print(f"rel_err not judged: {result['rel_missing']}")
     return 0
 
 
