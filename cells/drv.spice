@@ -35,19 +35,20 @@ XCPW P VSS cparasitic c=5f                  ; route to the switch
 XCBWW PB VSS cparasitic c=5f
 .ends drvphase
 
-* Stage 1 closes through long starved devices into 0.6 pF, a ramp of about 6 us. The
-* chain then charges slowly enough that the drop across each inner stage stays below
-* 0.3 V when WIN has moved by up to VDD-0.4 V during hold. The opening devices are as
+* Stage 1 closes through long starved devices into 0.6 pF, a ramp of about 18 us. The
+* chain then moves slowly enough that the drop across each inner stage stays below
+* 0.3 V, and the read buffer follows HOLD within 0.3 V of N2, when WIN has moved by up
+* to VDD-0.4 V during hold. The opening devices are as
 * fast as those of the other stages.
 .subckt drvphase1 VDD VSS D P PB
-XIAP A D VDD VDD sg13_hv_pmos w=3u l=0.45u      ; three times drvinv, for the starved gate load
-XIAN A D VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-XTN D VDD B VSS sg13_hv_nmos w=2u l=0.45u       ; twice drvphase, for the starved gate load
-XTP D VSS B VDD sg13_hv_pmos w=5u l=0.45u
-XMPP P A VDD VDD sg13_hv_pmos w=0.3u l=96u    ; starved, 6.8 us closing ramp at tt
+XIAP A D VDD VDD sg13_hv_pmos w=7.5u l=0.45u    ; 7.5 times drvinv, for the starved gate load
+XIAN A D VSS VSS sg13_hv_nmos w=3.75u l=0.45u
+XTN D VDD B VSS sg13_hv_nmos w=5u l=0.45u       ; 5 times drvphase, for the starved gate load
+XTP D VSS B VDD sg13_hv_pmos w=12.5u l=0.45u
+XMPP P A VDD VDD sg13_hv_pmos w=0.3u l=240u   ; starved, 18.4 us closing ramp at tt
 XMPN P A VSS VSS sg13_hv_nmos w=2.2u l=0.45u   ; opening, 1.7 ns into XCP
 XMBP PB B VDD VDD sg13_hv_pmos w=6.4u l=0.45u  ; opening, matched to XMPN
-XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=255u   ; starved, 6.1 us closing ramp at tt
+XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=638u   ; starved, 17.7 us closing ramp at tt
 XCP P VSS cap_cmim w=20u l=20u              ; 0.6 pF, keeps the starved devices short
 XCB PB VSS cap_cmim w=20u l=20u
 XCA A VSS cparasitic c=2f

@@ -68,7 +68,7 @@ Operating conditions
      - The read buffer's phase margin is judged with 5 pF on its output.
    * - track time
      - at least 30 us
-     - Stage 1 closes on a ramp of about 7 us, and the function bench writes a full-range step with a 30 us pulse (track_min). A shorter pulse closes stages 3 and 2 alone, so HOLD shares charge with N1 and N2 and the new input is lost.
+     - Stage 1 closes on a ramp of about 18 us, and the function bench writes a full-range step with a 30 us pulse (track_min). A shorter pulse closes stages 3 and 2 alone, so HOLD shares charge with N1 and N2 and the new input is lost.
    * - hold time
      - up to 150 ms at 70 C
      - At ff_hot stage 1 pumps N1 up at a stored 0.2 V while the N2 tub pulls N2 down, and the two part by 200 mV after about 200 ms (a 400 ms droop deck on the schematic). That is our own limit on the inner nodes, which keeps every tub junction off.
@@ -618,7 +618,7 @@ In R1 signoff judges every row of washold, sw3 and tgref met, and its verdict is
 
 The guarded hold adds two more items to signoff/pending, from R3:
 
-- vout_drop, a row of our own, misses at 620 mV (ss_cold) to 663 mV (ff_hot) against 300 mV in both modes. On the falling full-range steps N2 leads HOLD down while the read buffer slews VOUT after it, so a diffusion of VOUT in the N2 tub is forward biased. No fix has been tried.
+- vout_drop, a row of our own, misses at 620 mV (ss_cold) to 663 mV (ff_hot) against 300 mV in both modes. On the falling full-range steps N2 leads HOLD down while the read buffer slews VOUT after it, so a diffusion of VOUT in the N2 tub is forward biased. A read buffer with twice the tail and summing current and a stage 1 ramp of about 18 us bring it to 267.3 mV to 284.0 mV (func bench, signoff sim on the extracted switch, all five corners in both modes), which no whole run has confirmed yet. The design notes give the attempts under Buffers.
 - guard_droop_1s_37c, a stretch row of our own, misses at 0.205 mV against 0.2 mV, at a stored 0.2 V in the sample of largest offset (2.87 mV).
 
 On the guard netlist the model bench stops. Its stage decks tie VG to HOLD, and the first point of some sweeps then reaches only a transient operating point, which voids the run. This also puts the off current of SG2 into HOLD's table. R4 shows that tying VG to the copy of the swept node converges at 70 C, with stage 1 on default gmin stepping, but not at 37 C. Until the decks are changed, model_agreement has no value on the guard netlist.

@@ -38,6 +38,83 @@ Buffers
 - **A stray injection source corrupted the phase margin.** The read buffer's margin first read 10 deg, because the write buffer's current injection stayed on during the read-buffer runs and coupled in through the shared bias rails. Every injection source is now switched off after its own run.
 - **Leakage set the noise bench's DC point near the rail.** With the switch in hold, leakage pulled N1, N2 and HOLD toward 0.2 V at DC. The noise bench holds them at mid-supply through noiseless 1 GOhm and 1 TOhm keepers.
 
+- **The read buffer lagged HOLD on full-range steps while tracking.** vout_drop read 620 mV to 663 mV (see the entry under Benches). A signed rerun of the func deck at ff_hot and ss_cold (GUARD low, extracted switch, pre_layout=1) put the worst point 4 us after the track edge of the falling step, with N2 - HOLD = -61 mV and HOLD - VOUT = -602 mV at ff_hot (-46 mV and -573 mV at ss_cold). In the first microseconds stage 1 acts as a follower of its closing ramp: the chain dumps its charge into WIN, whose 2 pF of write-buffer compensation rises with the ramp, while the write buffer sinks its full bound. HOLD then falls at up to 0.74 V/us at ff_hot and 0.44 V/us at ss_cold, and the read buffer slews VOUT at 0.52 V/us and 0.30 V/us. Once the bound alone moves the chain, at about 0.37 V/us, VOUT catches up. N2 leads HOLD by up to 224 mV early on the step, so VOUT must stay within about 80 mV of HOLD there. We made three attempts, each on the func bench at ff_hot and ss_cold with GUARD low on the extracted switch, from a copy of the signoff deck with the cells edited.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - attempt
+       - vout_drop ff_hot
+       - vout_drop ss_cold
+       - read-buffer margin, ff_hot (guards closed)
+       - kept
+     * - 1. compensation 0.75 pF (22.4 um square) in place of 1.1 pF
+       - 385 mV
+       - 441 mV
+       - not run alone, 41.9 deg (37.4 deg) with the tails of attempt 2
+       - no
+     * - 2. tails 3 IU, summing stage 4 IU, every first-stage device and the class-AB control twice as wide, 1.1 pF
+       - 338 mV
+       - 370 mV
+       - 48.7 deg (45.3 deg)
+       - yes, with attempt 3
+     * - 3. attempt 2 with the stage 1 starved devices 2.5 times as long (XMPP 0.3/240 um, XMBN 0.3/638 um)
+       - 269 mV
+       - 284 mV
+       - as attempt 2
+       - yes
+
+  With the read buffer of attempt 2 the worst point moves to the first microsecond of the falling step, where N2 - HOLD is -224 mV and HOLD - VOUT only -114 mV, so only a slower chain helps further. A 0.75 pF compensation on the same tails gave 291 mV at ff_hot, and with a 1.5 times longer ramp 267 mV at ff_hot and 268 mV at ss_cold, but its read-buffer margin fell to 41.9 deg. Tails and summing stage at 1.5 times the first sizes with a three times longer ramp gave 53.1 deg (50.2 deg with the guards closed) but 330 mV at ss_cold, where the read buffer is slowest. The mid-range of the read buffer, where both pairs run, sets its margin at ff_hot (UGF 1.12 MHz against 388 kHz before), and the other four corners keep 59.3 deg to 60.7 deg.
+
+  The longer starved gates loaded nodes A and B of drvphase1 and raised the stage 1 skew to 1.14 ns at ff_hot (drv bench). XIAP and XIAN are now 7.5 times drvinv and the transmission gate five times drvphase, which brought it to 0.98 ns. A ten times XIAP gave 0.33 ns at ff_hot but stopped the drv bench at ss_cold with "timestep too small" on PG, and was not kept. The closing ramps are 18.4 us (P1) and 17.7 us (P1B) at tt, 21.5 us and 20.8 us at ss_cold.
+
+  The kept change, each figure from signoff sim on the extracted switch (pre_layout=1) unless marked schematic:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - row
+       - figure
+       - where
+     * - vout_drop, GUARD low and high
+       - 267.3 mV to 284.0 mV
+       - ss_cold, GUARD high
+     * - inner_drop
+       - 167.2 mV to 194.0 mV
+       - ff_hot
+     * - function and function_guard (err_mv)
+       - 0.285 mV to 0.364 mV
+       - fs, GUARD low
+     * - track_min (err_mv), time to 5 mV
+       - 0.352 mV at most, 22.9 us
+       - ss_cold
+     * - wbuf_pm_deg
+       - 58.4 deg to 67.7 deg
+       - ff_hot
+     * - rbuf_pm_deg
+       - 48.7 deg to 60.7 deg
+       - ff_hot
+     * - rbuf_guard_pm_deg
+       - 45.3 deg to 59.4 deg
+       - ff_hot
+     * - settle_us
+       - 23.1 us (tt), 27.3 us (ss_cold)
+       - ss_cold
+     * - idd_ua (schematic)
+       - 8.40 uA
+       - tt
+     * - offset sigma, 30 samples (schematic)
+       - 1.25 mV at 0.2 V, 0.71 mV at 1.65 V, 1.10 mV at 3.1 V
+       - tt
+     * - vn_uvrms (schematic)
+       - 6.49 uVrms (tt), 6.34 uVrms (ss_cold)
+       - tt
+     * - drv_delay, drv_skew, guard_gap (schematic)
+       - 16.4 ns, 0.98 ns, 15.3 ns at worst
+       - ff_hot
+
+  The offset sigma fell from 1.49 mV to 1.25 mV, so the guarded droop rows, which follow it, were not rerun. The read-buffer margin at ff_hot is 45.3 deg with the guards closed, well under the 55 deg we would like before the buffers are drawn. The stage 1 skew of 0.98 ns is close to its limit, and it is the figure to watch when the driver is drawn.
+
 Bias
 ----
 

@@ -24,7 +24,7 @@ Beyond the specification, GUARD selects a guarded hold. Two small guard switches
 |---|---|---|
 | VDD, VSS | supply | 3.0 V to 3.6 V |
 | VIN | input | signal to be sampled, from a source of up to 10 kOhm |
-| SAMPLE | input | high tracks, low holds; CMOS levels. A track pulse must last at least 30 us to write a full-range step to 5 mV, because stage 1 closes on a ramp of about 7 us. A shorter pulse closes stages 3 and 2 alone and loses the new input (a 2 us pulse moved the output by 0.25 mV at ss_cold and by 139 mV of a 3.2 V step at ff_hot, func bench, schematic) |
+| SAMPLE | input | high tracks, low holds; CMOS levels. A track pulse must last at least 30 us to write a full-range step to 5 mV, because stage 1 closes on a ramp of about 18 us. A shorter pulse closes stages 3 and 2 alone and loses the new input (a 2 us pulse moved the output by 0.19 mV at ss_cold and by 0.61 mV of a 3.2 V step at ff_hot, func bench, signoff sim on the extracted switch, GUARD low) |
 | GUARD | input | low for the passive hold of the specification, which every locked row judges. High selects the guarded hold, in which the guard switches join N2 and N1 to VOUT during hold. CMOS levels. A change while tracking takes effect at the next hold |
 | VOUT | output | held voltage, drives up to 5 pF |
 
