@@ -21,7 +21,7 @@ Cload vout 0 5p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16
 save v(vout)
 tran 20n 440u
 

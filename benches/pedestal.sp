@@ -22,7 +22,7 @@ Cload vout 0 5p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16
 save v(xdut.hold) v(xdut.n1) v(xdut.n2)
 tran 10n 355u
 

@@ -97,11 +97,17 @@ Every figure in this datasheet names the run that made it, from this table.
    * - R5
      - ``signoff sim signoff/washold.toml BENCH --corner ff_hot`` for gdroop, gtoggle (every corner), func, stability, gdroop1s (30 samples at 37 C and 70 C) and model (70 C and 37 C), on the merge 5eddfc6 with the final guard layout. Its extraction keeps the kit's default overlap on every device and measures both ends of each shorted dummy. At 37 C the model bench stopped after its tables, because no grid point droops by more than the 10 uV that rel_err needs, and the guarded figures at 37 C were solved by hand from those tables with guarded_figures of the bench.
      - 03:35 to 04:10 UTC, 25 December 2026
+   * - R6
+     - One whole run of ``bash .ci/run`` (``make test``) on a clean clone of commit 11f89af, with an empty HOME and a copy of the shared documents beside it, in 45 minutes on 8 cores. sw3 and tgref are simulated from the guard layout, extracted with the kit's default overlap on every device and both ends of each shorted dummy as drawn. Every other block is simulated from its schematic. Verdict SIGNOFF PASS for sw3 and tgref, and SIGNOFF FAIL for washold, because the acq and pedestal benches stopped at sf with "timestep too small" on PG. Every other row was judged, and all three planted faults of washold were caught.
+     - 04:34 to 05:19 UTC, 25 December 2026
+   * - R7
+     - ``signoff sim signoff/washold.toml acq --corner sf`` and ``signoff sim signoff/washold.toml pedestal --corner sf`` after both benches were given chgtol = 1e-16, on the netlists of R6.
+     - 05:18 to 05:25 UTC, 25 December 2026
 
 Figures
 -------
 
-In the column "from", layout means that the bench holds sw3 and tgref from their extracted layouts and every other block from its schematic, schematic means that it holds no drawn block, and model means the droop model of the next section on tables that the model bench measured from the same netlists as layout. Worst is over the five corners (tt, ss_cold, ff_hot, sf and fs), or over 30 fixed-seed mismatch samples at tt where the row says so. Rows marked stretch gate nothing.
+In the column "from", layout means that the bench holds sw3 and tgref from their extracted layouts and every other block from its schematic, schematic means that it holds no drawn block, and model means the droop model of the next section on tables that the model bench measured from the same netlists as layout. Worst is over the five corners (tt, ss_cold, ff_hot, sf and fs), or over 30 fixed-seed mismatch samples where the row says so (at tt for the rows of the specification, at ff_hot for the guarded rows). Rows marked stretch gate nothing. The figures at sf of pedestal and settle come from R7, because those runs of R6 stopped.
 
 Rows of the specification:
 
@@ -117,100 +123,100 @@ Rows of the specification:
      - run
    * - droop after 100 ms, worst over the stored and hold-phase grid (droop)
      - at most 2 mV
-     - 0.134 mV
+     - 0.263 mV
      - ff_hot, 70 C
      - layout
-     - R1
+     - R6
    * - droop, 30 mismatch samples (droop_mismatch)
      - at most 2 mV
-     - 0.0768 mV
+     - 0.0876 mV
      - tt, 70 C
      - layout
-     - R1
+     - R6
    * - worst TG reference droop over worst washold droop (tg_ratio)
      - at least 10
-     - 18.1
-     - fs, 70 C
+     - 16.3
+     - ss_cold, 70 C
      - layout
-     - R1
+     - R6
    * - step on HOLD across the stored range (pedestal)
      - at most 2 mV
-     - 0.438 mV
-     - ff_hot
+     - 0.446 mV; sf 0.353 mV
+     - ff_hot; sf
      - layout
-     - R1
+     - R6; sf R7
    * - pedestal, 30 mismatch samples (pedestal_mismatch)
      - at most 2 mV
-     - 0.468 mV
+     - 0.453 mV
      - tt
      - layout
-     - R1
+     - R6
    * - acquisition of a 2 V step from 10 kOhm to 0.5 mV (settle)
      - at most 50 us
-     - 22.7 us
-     - ss_cold
+     - 27.3 us; sf 22.95 us
+     - ss_cold; sf
      - layout
-     - R1
+     - R6; sf R7
    * - read-buffer offset sigma, no trim, 30 samples (offset_sigma)
      - at most 3 mV
-     - 1.49 mV
+     - 1.25 mV
      - tt, 0.2 V
      - schematic
-     - R1
+     - R6
    * - supply current (supply_current)
      - at most 10 uA
-     - 6.98 uA
+     - 8.42 uA
      - tt
      - layout
-     - R1
+     - R6
    * - model against transistors, 100 ms droop at k = 3 and k = 1 (model_agreement)
      - at most 1
-     - 0.205
+     - 0.199
      - ff_hot, 70 C
      - model
-     - R1
+     - R6
    * - written level against read level, typical corner (function_tt)
      - at most 5 mV
-     - 0.348 mV
+     - 0.354 mV
      - tt
      - layout
-     - R1
+     - R6
    * - written level against read level (function)
      - at most 5 mV
-     - 0.359 mV
+     - 0.364 mV
      - fs
      - layout
-     - R1
+     - R6
    * - write-buffer phase margin (wbuf_stability)
      - at least 45 deg
-     - 60.3 deg
+     - 58.4 deg
      - ff_hot
      - layout
-     - R1
+     - R6
    * - read-buffer phase margin, 5 pF (rbuf_stability)
      - at least 45 deg
-     - 59.4 deg
+     - 48.7 deg
      - ff_hot
      - layout
-     - R1
+     - R6
    * - bias start-up after the supply ramp (bias_startup)
      - at most 100 us
-     - 13.6 us
+     - 21.3 us
      - ss_cold, 1 us ramp
      - schematic
-     - R1
+     - R6
    * - droop after 1 s at 37 C (droop_1s_37c, stretch)
      - at most 200 uV
-     - 28.5 uV
+     - 2106 uV, missed; fs gave no value
      - ff_hot, 37 C
      - layout
-     - R1
+     - R6
    * - read-path noise 0.5 Hz to 1 kHz, .noise estimate (read_noise, stretch)
      - at most 30 uVrms
-     - 7.26 uVrms
+     - 6.85 uVrms
      - ff_hot
      - layout
-     - R1
+     - R6
 
 Rows of our own:
 
@@ -226,58 +232,76 @@ Rows of our own:
      - run
    * - largest neighbour difference of the inner nodes while tracking (inner_drop)
      - at most 300 mV
-     - 224 mV
+     - 194 mV
      - ff_hot
      - layout
-     - R1
+     - R6
    * - largest neighbour difference of the inner nodes through a hold of 150 ms (inner_hold)
      - at most 200 mV
-     - 50.2 mV
+     - 146 mV
      - ff_hot, 70 C
      - layout
-     - R1
+     - R6
+   * - largest abs(N2 - VOUT) while tracking full-range steps, GUARD low (vout_drop)
+     - at most 300 mV
+     - 284 mV
+     - ss_cold
+     - layout
+     - R6
    * - delay between switch stages on the opening edge (drv_delay)
      - at least 5 ns
      - 16.4 ns
      - ff_hot
      - layout
-     - R1
+     - R6
    * - P to PB crossing skew on the opening edges (drv_skew)
      - at most 1 ns
-     - 0.36 ns
-     - sf
+     - 0.981 ns
+     - ff_hot
      - layout
-     - R1
+     - R6
+   * - gap between the guard phase and the switch chain (guard_gap)
+     - at least 5 ns
+     - 15.3 ns
+     - ff_hot
+     - layout
+     - R6
    * - final unit current of the bias, both ramps (bias_current)
      - 150 nA to 450 nA
      - 205 nA to 327 nA
      - ss_cold, ff_hot
      - schematic
-     - R1
+     - R6
    * - error after a 30 us track pulse, full-range step (track_min)
      - at most 5 mV
-     - 0.356 mV
+     - 0.352 mV
      - fs
      - layout
-     - R1
+     - R6
+   * - model's k = 3 relative error at every grid point above 10 uV (model_relative)
+     - at most 0.25
+     - 0.125
+     - ss_cold, 70 C
+     - model
+     - R6
    * - TG over washold droop at each stored level, smallest level (tg_ratio_level, stretch)
      - at least 10
-     - 4.37, missed
+     - 4.30, missed
      - ff_hot, 70 C
      - layout
-     - R1
+     - R6
    * - sw3 alone, HOLD within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml)
      - at most 20 us
-     - 6.38 us
+     - 6.39 us
      - ss_cold
      - layout
-     - R1
+     - R6
    * - tgref alone, largest on-resistance over the stored range (signoff/tgref.toml)
      - at most 750 kOhm
      - 440 kOhm
      - ss_cold
      - layout
-     - R1
+     - R6
 
 Figures of the model, each the worst over the five corners at 70 C. The transistor droop of the same run stands beside the model's.
 
@@ -292,41 +316,43 @@ Figures of the model, each the worst over the five corners at 70 C. The transist
      - from
      - run
    * - washold droop after 100 ms (k = 3)
-     - 0.135 mV
-     - 0.134 mV
+     - 0.250 mV
+     - 0.263 mV
      - ff_hot, 70 C
      - model, layout
-     - R1
+     - R6
    * - TG reference droop after 100 ms (k = 1)
-     - 8.61 mV
-     - 8.61 mV
+     - 24.87 mV
+     - 24.89 mV
      - ff_hot, 70 C
      - model, layout
-     - R1
+     - R6
    * - improvement over the TG, k = 2, 3 and 4
-     - 24.9, 16.5 and 16.4
-     - 18.1 at k = 3
-     - fs, 70 C
+     - 24.1, 15.5 and 15.5
+     - 16.3 at k = 3
+     - ss_cold, 70 C
      - model, layout
-     - R1
+     - R6
    * - step on HOLD across the stored range (pedestal estimate)
-     - 0.309 mV
+     - 0.342 mV
      -
      - ff_hot, 70 C
      - model
-     - R1
+     - R6
    * - kT/C on HOLD, a frozen error of each sample
-     - 47.2 uVrms
+     - 47.1 uVrms
      -
      - ff_hot, 70 C
      - model
-     - R1
+     - R6
    * - read-path noise 0.5 Hz to 1 kHz (read noise estimate)
-     - 7.93 uVrms
+     - 7.31 uVrms
      -
      - ss_cold, 70 C
      - model
-     - R1
+     - R6
+
+Sections below that name R1 or R2 describe the netlists of those runs, before the default overlap, the measured dummy ends, the guards and the faster read buffer. Their figures are kept as records of those runs, and the rows above give the present design.
 
 The droop model
 ---------------
@@ -475,7 +501,7 @@ Here G3 is the conductance of stage 3 near zero bias, Gj that of the junctions o
 
 The guarded droop follows Vos and G3, so the rows that depend on them run 30 mismatch samples at ff_hot, where stage 3 conducts most. A run without mismatch has only the systematic offset, 0.02 mV to 0.09 mV at ff_hot, and reads many times too small. Over the 30 samples at ff_hot and 70 C the droop after 100 ms is about 15 uV per mV of offset at a stored 0.2 V, 6 uV at VDD-0.2 V and 2 uV at mid-range (gdroop, R3). At 0.2 V that makes G3 + Gj about 0.35 pS. VOUT - HOLD in these samples has a sigma of about 1.0 mV at 0.2 V and reaches 2.93 mV, about twice the 1.49 mV sigma of the offset_sigma row, so three sigma of that row would give about 68 uV after 100 ms and 0.67 mV after 1 s.
 
-Rows of our own for the guarded hold, from R3. Where the row names no seeds, worst is over the five corners without mismatch.
+Rows of our own for the guarded hold, from R6. Where the row names no seeds, worst is over the five corners without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -489,70 +515,72 @@ Rows of our own for the guarded hold, from R3. Where the row names no seeds, wor
      - run
    * - guarded droop after 100 ms over stored 0.2 V, mid and VDD-0.2 V by hold-phase input at both ends (guard_droop)
      - at most 0.1 mV
-     - 1.15 uV
+     - 4.07 uV
      - ff_hot, 70 C
      - layout
-     - R3
+     - R6
    * - guard_droop over 30 samples at ff_hot (guard_droop_mismatch)
      - at most 0.1 mV
-     - 43.6 uV
+     - 39.6 uV
      - ff_hot, 70 C, sample 30
      - layout
-     - R3
+     - R6
    * - guarded droop after 1 s at the two points of the largest floor, 30 samples (guard_droop_1s)
      - at most 1 mV
-     - 0.440 mV
+     - 0.369 mV
      - ff_hot, 70 C, sample 30
      - layout
-     - R3
+     - R6
    * - the same at 37 C (guard_droop_1s_37c, stretch)
      - at most 0.2 mV
-     - 0.205 mV, missed
+     - 0.175 mV
      - ff_hot, 37 C, sample 30
      - layout
-     - R3
+     - R6
    * - TG over guarded droop at each stored level, smallest level (guard_ratio_level)
      - at least 10
-     - 644
+     - 567
      - ff_hot, 70 C
      - layout
-     - R3
+     - R6
    * - guard_ratio_level over 30 samples at ff_hot (guard_ratio_level_mismatch)
      - at least 10
-     - 40.6
-     - ff_hot, 70 C, sample 11
+     - 52.3
+     - ff_hot, 70 C, sample 16
      - layout
-     - R3
+     - R6
    * - step on HOLD when GUARD rises or falls after a passive hold of 150 ms (guard_toggle)
      - at most 50 uV
-     - 26.9 uV
-     - fs, 70 C
+     - 37.2 uV
+     - ff_hot, 70 C
      - layout
-     - R3
+     - R6
    * - written level against read level with GUARD high (function_guard)
      - at most 5 mV
-     - 0.366 mV
+     - 0.363 mV
      - fs
      - layout
-     - R3
-   * - largest abs(N2 - VOUT) while tracking full-range steps, both modes (vout_drop)
+     - R6
+   * - largest abs(N2 - VOUT) while tracking full-range steps, GUARD high (vout_drop_guard)
      - at most 300 mV
-     - 663 mV, missed
-     - ff_hot
+     - 284 mV
+     - ss_cold
      - layout
-     - R3
+     - R6
    * - read-buffer phase margin with the guards closed (rbuf_guard_pm)
      - at least 45 deg
-     - 57.2 deg
+     - 45.3 deg
      - ff_hot
      - layout
-     - R3
+     - R6
 
 Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
 
 The final guard layout, with longer guard PMOS, changes these figures little except the toggle step (R5, ff_hot unless named). guard_droop reads 1.21 uV and guard_ratio_level 927. guard_droop_1s reads 0.431 mV and guard_droop_1s_37c 0.206 mV over the 30 samples, again at sample 30. guard_toggle reads 27.7 uV (ss_cold) to 37.2 uV (ff_hot), where N2 ends 51.8 mV below VOUT at VDD-0.2 V, and the falling edge moves HOLD by up to 1.3 uV. function_guard reads 0.297 mV, vout_drop 663 mV and rbuf_guard_pm 57.2 deg. The mismatch runs of gdroop and the other corners of gdroop, func and stability were not repeated on this layout.
 
 The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. In R5 it gives 70.1 uV after 100 ms and 702 uV after 1 s at 70 C, and 32.9 uV and 329 uV at 37 C. The slope of the transistors in R3 gives 68 uV after 100 ms at 70 C for the same offset, and gdroop1s in R3 gives 0.205 mV after 1 s at 37 C for 2.87 mV, which scales to 0.32 mV at 4.47 mV.
+
+In R6, with the faster read buffer, the offset sigma at tt is 1.25 mV. The model bench still takes three sigma as 4.47 mV, three times the sigma of R1, and gives 70.2 uV after 100 ms and 702 uV after 1 s at ff_hot and 70 C. Three times the present sigma, 3.75 mV, scales these linearly to about 59 uV and 0.59 mV. Over the 30 samples at ff_hot the transistors give 39.6 uV after 100 ms and 0.369 mV after 1 s at 70 C, and 0.175 mV after 1 s at 37 C.
 
 The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay. Its run at commit beb569a, on the final guard layout of R5, finds that the guard pays at or before 0.1 s at 70 C at both levels in both samples, and from about 0.33 s at 37 C. The latest case is a stored 0.2 V in the sample of positive offset (2.87 mV at 37 C), where the passive droop after 0.1 s is only 9.5 uV against 20.1 uV guarded. After 3 s at 70 C the guarded droop is at most 1.29 mV, against 9.3 mV to 227 mV passive. In R5 the model's curves cross near 17 ms at ff_hot and 70 C, with three sigma of offset.
 
@@ -607,22 +635,20 @@ Limits of the simulation
 - The kit's HV NMOS card has GIDL switched off, so NMOS GIDL is not simulated. The PMOS GIDL of stage 1 is simulated and sized for.
 - No bipolar action of the tubs is modelled. A tub junction that is forward biased would act as a vertical bipolar to the substrate, which the junction model does not show. The rows inner_drop and inner_hold keep every tub junction off, and the longest hold of 150 ms at 70 C keeps inner_hold under 200 mV.
 - The droop of the TG reference includes a step of 0.12 mV to 0.17 mV across the hold-phase input ramp, which 0.22 fF between WIN and HOLD in its layout carries. washold's step is 3.7 uV to 8.9 uV (both R1).
-- The 1 s row at ff_hot and 37 C passes only with the models of a drawn device (pre_layout=0), which shorten the gate overlap by 10 nm, so its margin rests on those 10 nm.
+- Every HV MOS runs on the kit's default overlap (pre_layout=1), extracted netlists included. pre_layout=0 would cut the GIDL of each HV PMOS about three times, and the 1 s row at ff_hot and 37 C was met only that way (28.5 uV in R1 against 2106 uV in R6).
 - Each cap_cmim's series resistor is raised to 1 kOhm in the droop decks and to 1 GOhm in the DC tables of the model, to keep round-off out of the fA currents.
 
 Open rows
 ---------
 
-In R1 signoff judges every row of washold, sw3 and tgref met, and its verdict is SIGNOFF PASS for each. Two items stand in signoff/pending, each with its reason:
+In R6 signoff judges every row of sw3 and tgref met, with SIGNOFF PASS for each. washold ends SIGNOFF FAIL there on pedestal and settle at sf alone, whose runs stopped on "timestep too small" at PG. Both benches now run with a tighter charge tolerance, and R7 gives 0.353 mV and 22.95 us at sf. No whole run has been made since that change. Three items stand in signoff/pending, each with its reason:
 
-- The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. Neither drawn cell has an LU.b or wide-line spacing violation in R1.
-- tg_ratio_level, a stretch row of our own, misses at 4.37 (ff_hot) to 9.07 (ss_cold) in R1 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made.
+- The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. Neither drawn cell has an LU.b or wide-line spacing violation in R6.
+- tg_ratio_level, a stretch row of our own, misses at 4.30 (ff_hot) to 8.52 (ss_cold) in R6 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made on the passive hold, and the guarded hold reaches 567.
+- droop_1s_37c, a stretch row of the specification, misses at 2106 uV at ff_hot and 37 C on the kit's default overlap, where stage 1's GIDL pumps N1 at a stored 0.2 V. It read 28.5 uV in R1 only because the extraction then wrote pre_layout=0. At fs and 37 C the operating point failed in R6, so that corner gave no value. The guarded hold gives 0.175 mV in the same case over 30 samples. This is the first attempt on the default overlap.
 
-The guarded hold adds two more items to signoff/pending, from R3:
+vout_drop, which read 620 mV to 663 mV in R3, is met in R6 at 284 mV after the read buffer was made faster and the stage 1 ramp slower (design notes, Buffers). The read buffer's margin with the guards closed is 45.3 deg at ff_hot and the stage 1 skew 0.981 ns, both close to their limits. guard_droop_1s_37c, which missed at 0.205 mV in R5, is met in R6 at 0.175 mV, because the faster read buffer has a smaller offset (sigma 1.25 mV against 1.49 mV).
 
-- vout_drop, a row of our own, misses at 620 mV (ss_cold) to 663 mV (ff_hot) against 300 mV in both modes. On the falling full-range steps N2 leads HOLD down while the read buffer slews VOUT after it, so a diffusion of VOUT in the N2 tub is forward biased. A read buffer with twice the tail and summing current and a stage 1 ramp of about 18 us bring it to 267.3 mV to 284.0 mV (func bench, signoff sim on the extracted switch, all five corners in both modes), which no whole run has confirmed yet. The design notes give the attempts under Buffers.
-- guard_droop_1s_37c, a stretch row of our own, misses at 0.205 mV against 0.2 mV, at a stored 0.2 V in the sample of largest offset (2.87 mV).
-
-At 37 C the model bench stops after its tables in R5, because rel_err finds no grid point above 10 uV, so ``make error-map`` cannot run at 37 C until that case is handled.
+The model bench leaves rel_err out where no grid point droops by more than 10 uV, as at 37 C, so ``make error-map`` can run there again. It has not been rerun since R2.
 
 The model predicts that two stages would beat three (see Stages from one to four). No two-stage switch has been drawn or simulated, so that prediction is unchecked.

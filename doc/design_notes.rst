@@ -131,10 +131,11 @@ Benches
 - **Droop from two meas results resolved only 1 uV.** A meas result keeps 7 digits, which on a 3 V node is 1 uV, so the first tolerance record read 0.00 %. Each drift is now taken on the node less its first vector value, and the record reads 0.129 % at tt and 0.0128 % at ff_hot.
 - **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
 - **The function bench stopped under the planted fast stage 1 edge.** With the switch extracted with its measured dummy areas, the faulted washold kicked N1 below ground, and ngspice stopped with "timestep too small" on the tub diode of N1 at tt and ss_cold. The fault then went uncaught, although inner_drop read 821 mV to 918 mV at the other three corners. The bench now runs with chgtol = 1e-16, and the faulted run reads 824 mV at tt and 730 mV at ss_cold (signoff sim on a patched copy). At tt the figures of the real design moved by at most 3 uV.
+- **The acquisition and pedestal benches stopped at sf on the guard phase.** In the CI run of 11f89af, with the guard driver and the wider stage 1 drivers, both benches stopped at sf with "timestep too small" on PG, about 70 ns after a hold edge (40.07 us in acq, 195.07 us in pedestal), while stage 1 opens. washold ended SIGNOFF FAIL on those two items alone. Both benches now run with chgtol = 1e-16, as the function bench does, and signoff sim at sf reads settle_us = 22.95 and pedestal_mv = 0.353 with no error. We have not found which device on PG sets the step control, and the driver's guard cell is the first place to look when the driver is drawn.
 - **The 1 s row at ff_hot and 37 C passed only on a shortened gate overlap.** The first cut read 1680 uV there, on the schematic. The extracted switch then read 28.5 uV (CI run of 6aca9df), because the extraction wrote pre_layout=0 on every device, which cuts the GIDL of the HV PMOS about 3 times (see the overlap entry under Layout). With the kit's default overlap the droop1s bench at 37 C (signoff sim, extracted switch, pre_layout=1) reads 1672 uV at ff_hot and 17.8 uV at tt. The worst is at a stored 0.2 V, where stage 1's PMOS pumps N1 up by 0.40 V in 1 s and HOLD follows upward. Nothing is fixed yet, and the stretch row droop_1s_37c is missed on this first attempt on the default overlap.
 - **The guarded droop of an offset bench seed belongs to another read buffer.** The kit draws mismatch in the order of the instances, so one seed gives a different read buffer in each netlist. Seed 29 gives +3.54 mV in the offset bench at 0.2 V and +0.33 mV as VOUT - HOLD of washold in track, at ff_hot and 70 C (one operating point of washold with seed 29's header from the offset bench, the extracted switch). The guard record therefore chooses its two samples by the offset measured in its own netlist, and the gdroop deck prints the offset of each grid point beside its droop.
 - **The hold edge sets the cost of a droop run.** In one guarded washold point at ff_hot and 70 C (gdroop deck, washold alone), about 2,900 of 3,050 time points and 6.3 s of 6.5 s fall within 0.6 us of the hold edge, at reltol 1e-5 and chgtol 1e-17, and the 100 ms of hold cost under 0.3 s. The droop bench at ff_hot took 76 s before the guards (pre_layout=0) and 140 s with the guard driver's two more delay cells and guard phase (default overlap on the HV PMOS), each a signoff sim of one run. reltol 1e-4 halves the edge, but the droop bench needed 1e-5 to pass all 30 samples. Looser tolerances for the edge alone, switched back with stop and resume, stopped with "Too many iterations without convergence", so the guarded decks keep the options of the droop decks.
-- **VOUT and N2 part by 663 mV while tracking.** The func bench at ff_hot reads vout_drop_mv = 662.6 with GUARD low and 662.6 with GUARD high (signoff sim, extracted switch). The largest difference comes on the falling full-range step of the third cycle, 0.55 V (GUARD low) and 0.60 V (GUARD high) on the falling step of the 30 us pulse, and 0.43 V on the rising full-range step. While tracking, N2 leads HOLD and the read buffer slews VOUT after it, and VOUT's diffusions sit in the N2 tub in either mode, so one of them is forward biased by this much. On the falling step VOUT stood 0.66 V above N2, which forward-biases VOUT's P+ in the N2 ring, and on the rising step N2 stood 0.43 V above VOUT (signed rerun of the same deck at ff_hot, GUARD low). Nothing is fixed in the benches, and the row vout_drop stands in signoff/pending.
+- **VOUT and N2 part by 663 mV while tracking.** The func bench at ff_hot reads vout_drop_mv = 662.6 with GUARD low and 662.6 with GUARD high (signoff sim, extracted switch). The largest difference comes on the falling full-range step of the third cycle, 0.55 V (GUARD low) and 0.60 V (GUARD high) on the falling step of the 30 us pulse, and 0.43 V on the rising full-range step. While tracking, N2 leads HOLD and the read buffer slews VOUT after it, and VOUT's diffusions sit in the N2 tub in either mode, so one of them is forward biased by this much. On the falling step VOUT stood 0.66 V above N2, which forward-biases VOUT's P+ in the N2 ring, and on the rising step N2 stood 0.43 V above VOUT (signed rerun of the same deck at ff_hot, GUARD low). A faster read buffer and a slower stage 1 ramp brought it under the limit (see the entry on the read buffer's lag under Buffers).
 - **The function bench lost its operating point at fs with GUARD low.** With every sg13_hv_pmos of the extracted sw3 on the kit's default overlap, gmin and source stepping failed on the N1 tub diode and the transient fallback stopped with "timestep too small" (signoff sim at fs, and again with pre_layout removed from every device). The same deck on the netlist with pre_layout=0 converged, and with GUARD high it reached a point only through the transient fallback, which gave err_mv 0.3778 against 0.3656 from a settled point. A nodeset of 0.2 V on N1, N2, HOLD and VOUT, the input's level at the start, now lets gmin stepping converge at fs in both modes. At tt every figure stayed within 2 uV.
 
 Model
@@ -148,7 +149,7 @@ Model
 - **The sw3 tables lost points near the ends of the range once the guards were drawn.** The model bench at 70 C stopped on "Transient op started" at every corner in the stage 1 table, at points with N1 near VDD and WIN far below it, and at tt in the stage 3 table on sweeps to -0.3 V. The same sweeps converged with the two guard PMOS left out of the deck, and neither a finer step, itl2 nor gminsteps cured them. The stage tables now run with abstol 1e-17 A, which moved the converged currents of the stage 1 table at tt by at most 0.09 fA (4.2 %), and PG and PGB come from sources of their own, as the other phases do. The model bench then passes at all five corners (agreement 0.082 to 0.208, rel_err 0.056 to 0.103).
 - **The error map at 37 C jumps between stored levels.** At ff_hot the model's droop after 1 s moves by up to 18.7 uV from one stored level to the next while the hold-phase input moves it by 2.6 uV at most (make error-map at ecb6cf1). At 37 C the N2 tub draws about 6 fA and stage 3 passes well under 1 fA, and we suspect that the bench tables do not resolve currents that small from one level to the next. The same run shows the model 2.5 to 15 times below the transistors after 100 ms at 37 C (0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV), which the 50 uV floor of the agreement row hides. Neither cause has been tested, nothing is fixed, and the datasheet gives the 37 C map for the order of the droop only.
 - **The agreement row could not see a model of zero droop.** model_agreement divides each error by the larger of 25 % and 50 uV, and every washold point lies under 200 uV at 70 C, so at ss_cold, with nine points between 34.2 uV and 43.6 uV on the earlier extraction, a model that returned zero droop would have passed. The model bench now prints rel_err, the largest |model - transistors| / transistors of the k = 3 droop after 100 ms over the grid points where the transistors droop by more than 10 uV, with each point's error on its own line, and our own row model_relative holds it to 0.25. A grid with no such point fails the bench. The model bench at 70 C (signoff sim, extracted switch, pre_layout=1) reads 0.082 at ff_hot, at a stored VDD-0.2 V where the model is 8 % high, and 0.117 at ss_cold, at a stored 0.2 V where it is 12 % high.
-- **The model bench stops at 37 C.** rel_err takes the worst relative error over the grid points whose transistor droop exceeds 10 uV, and at ff_hot and 37 C after 100 ms there is none, so the bench exits with "no grid point droops by more than 10 uV" after writing its tables (signoff sim at 5eddfc6). The guarded figures at 37 C in the datasheet were solved by hand from those tables. Nothing is changed here, and make error-map cannot run at 37 C until rel_err handles an empty set.
+- **The model bench stops at 37 C.** rel_err takes the worst relative error over the grid points whose transistor droop exceeds 10 uV, and at ff_hot and 37 C after 100 ms there is none, so the bench exits with "no grid point droops by more than 10 uV" after writing its tables (signoff sim at 5eddfc6). The guarded figures at 37 C in the datasheet were solved by hand from those tables. The bench now leaves rel_err out and prints the reason on a line of its own when no point passes the floor, and goes on to its other figures. model_relative is judged at 70 C, where every corner has points above the floor, so a missing rel_err there still fails the row (signoff sim of the model bench at tt and 37 C after the change: every other figure printed, rel_err not judged).
 
 Layout
 ------

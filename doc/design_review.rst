@@ -118,17 +118,17 @@ The drawn switch, its extraction, the model and its bench were read by one revie
      - layout/extract.tcl wrote pre_layout=0 on every device. On the HV PMOS that shortens the gate overlap from 34.7 nm to 10.7 nm, and PSP scales GIDL with it, so one PMOS of stage 1's size leaks 0.180 pA instead of 0.575 pA at 37 C (ff). The 1 s row at 37 C was met only this way, and inner_hold, the longest hold and the model's tables were about three times optimistic.
      - high
      - Every transistor of the extracted netlists keeps the kit's default overlap, as in the schematics. The longest hold at 70 C is restated, and the 1 s row at 37 C is back in the pending list with its figure.
-     - RV7_COVER
+     - tests/test_extracted.py fails on an sg13_hv_pmos with pre_layout=0 in any simulated netlist; droop, droop1s, longhold and the model bench rerun (the 1 s row at 37 C now reads over 1.6 mV at ff_hot and stands in signoff/pending); inner_hold through 150 ms at 70 C
    * - RV-8
      - The extraction wrote a zero area for the second terminal of each shorted dummy. On HOLD the far ends of the stage 3 dummies, 47 % of HOLD's junction, were dropped, and droop read about 15 % low at ss_cold.
      - medium
      - The extraction measures each dummy's second diffusion from the drawing and writes its area and perimeter. The schematics follow the drawing.
-     - RV8_COVER
+     - tests/test_extracted.py compares the N+ and P+ junction on HOLD in both extracted netlists with the diffusion on HOLD measured in the GDS within 5 %, and catches the old lines kept in tests/cases; droop row at every corner
    * - RV-9
      - model_agreement divides each error by the larger of 25 % and 50 uV. Every washold point lies below 200 uV, so a model that returned zero droop would score 0.87 at ss_cold and pass.
      - medium
      - The locked row stays. Our own row model_relative holds the k = 3 relative error at 25 % at every grid point above 10 uV, at every corner, and the bench prints each point's error.
-     - RV9_COVER
+     - model_relative row (model.rel_err at most 0.25 at 70 C, every corner); tests/test_model_bench.py feeds a zero-droop model with points in the ss_cold range and sees the figure reach 1.0
 
 Review of the guarded hold
 --------------------------
@@ -148,19 +148,19 @@ The guarded hold changes the architecture, so its plan was read before any desig
      - The plan budgeted stage 3's conductance at 0.15 pS and the guarded droop after 1 s at 37 C at 50 uV. At low stored levels that conductance is mostly GIDL of the stage 3 PMOS, which keeps about 0.6 of its 70 C value at 37 C. On the kit's default overlap the guarded droop after 1 s at 37 C comes to about 0.5 mV at three sigma of offset.
      - high
      - G3 is budgeted at each temperature on the default overlap. The guarded 1 s figure at 37 C is a stretch of 0.2 mV, and the datasheet gives passive and guarded droop against hold time with the hold time where the guard starts to pay.
-     - GR1_COVER
+     - guard_droop_1s and guard_droop_1s_37c rows (gdroop1s, 30 samples at ff_hot); the leak bench's g3_ps at 37 C and 70 C; make guard-record (doc/records/guard_hold.txt) and the datasheet's plot of droop against hold time
    * - GR-2
      - The 30 mismatch seeds run at tt, where G3 is two to three times smaller than at ff_hot, and their largest offset is about 2.2 sigma. A factor of three in G3 could pass unseen.
      - medium
      - Every guarded row that depends on the offset runs its 30 seeds at ff_hot, and the datasheet adds the droop at three sigma from G3 and the offset's sigma.
-     - GR2_COVER
+     - guard_droop_mismatch, guard_droop_1s, guard_droop_1s_37c and guard_ratio_level_mismatch run 30 samples with corners = ["ff_hot"]; the model bench prints the guarded droop at three sigma of offset
    * - GR-3
      - With a guard from VOUT to N1, VOUT diffusions sit in both tubs. While tracking a full-range step N1 - VOUT and N2 - VOUT reach 0.4 V to 0.6 V and forward-bias VOUT's P+ in the ring, which inner_drop does not see.
      - low
      - SG1 joins N2 to N1, so VOUT enters the N2 tub only, and our own row holds N2 - VOUT to 300 mV while tracking.
-     - GR3_COVER
+     - vout_drop and vout_drop_guard rows (func.vout_drop_mv at most 300 mV at every corner in both modes). They first read 620 mV to 663 mV, and a faster read buffer with a slower stage 1 ramp brought them under the limit (design notes, Buffers)
    * - GR-4
      - The guards enlarge both tubs, and the N2 tub current sets the passive floor, so droop, tg_ratio and the longest hold move with them in the mode that the locked rows judge.
      - low
      - The tubs are sized with the guards before layout, and SG2 shares stage 3's N2 diffusion. The passive rows and the longest hold are rerun on the redrawn switch.
-     - GR4_COVER
+     - cells/sw3tubs.spice holds the drawn tubs with the guards (N1 +14.5 %, N2 +7.3 %) and tests/test_sw3_layout.py compares them with the GDS; droop, tg_ratio and longhold rerun on the redrawn switch

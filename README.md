@@ -28,47 +28,75 @@ Beyond the specification, GUARD selects a guarded hold. Two small guard switches
 | GUARD | input | low for the passive hold of the specification, which every locked row judges. High selects the guarded hold, in which the guard switches join N2 and N1 to VOUT during hold. CMOS levels. A change while tracking takes effect at the next hold |
 | VOUT | output | held voltage, drives up to 5 pF |
 
+## Modes
+
+| mode | GUARD | N1 and N2 in hold | droop of HOLD | rows |
+|---|---|---|---|---|
+| passive, the specification's | low | float on their C0, leaking through the tubs | grows as t^2 at 70 C (N2 tub current carried through stage 3) and faster at 37 C (stage 1 GIDL on N1) | every locked row |
+| guarded | high | held at VOUT by SG2 and SG1 | (G3 + Gj) Vos t / C_HOLD, linear in time and in the read buffer's offset Vos | our own guard rows |
+
+The passive hold is rated up to 150 ms at 70 C. The guarded hold costs nothing in current and pays once the passive floor has grown past the offset term, at or before 0.1 s at 70 C and from about 0.33 s at 37 C for the samples of largest offset (doc/records/guard_hold.txt, `make guard-record` on the guard layout before the read buffer was made faster).
+
 ## Results
 
-Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 6aca9df, whose verdict was SIGNOFF PASS for washold, sw3 and tgref. doc/datasheet.rst holds the same figures with the model's, the error map after 1 s and the plots. sw3 and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl), with the tub junctions of cells/sw3tubs.spice beside sw3. Every other block is simulated from its schematic with estimated wire loads. Worst is the worst over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples at tt where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
+Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 11f89af with an empty HOME, 45 minutes on 8 cores. sw3 and tgref passed SIGNOFF PASS. washold ended SIGNOFF FAIL, because the acquisition and pedestal benches stopped at sf with "timestep too small" on the guard phase PG, so those two rows have no value at sf from that run. Both benches now run with a charge tolerance of 1e-16, as the function bench does, and `signoff sim` at sf then gave the figures marked below. Every other row of washold was met or, for a stretch row, printed. sw3 and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl) with the kit's default overlap (pre_layout=1) on every transistor and both ends of each shorted dummy as drawn, and the tub junctions of cells/sw3tubs.spice sit beside sw3. Every other block is simulated from its schematic with estimated wire loads. Leakage runs at gmin 1e-18 S. Worst is over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
-| droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.134 mV | ff_hot, 70 C | met |
-| droop, 30 mismatch samples | at most 2 mV | 0.0768 mV | tt, 70 C | met |
-| TG reference droop over washold droop | at least 10 | 18.1 | fs, 70 C | met |
-| pedestal on HOLD across the stored range | at most 2 mV | 0.438 mV | ff_hot | met |
-| pedestal, 30 mismatch samples | at most 2 mV | 0.468 mV | tt | met |
-| acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 22.7 us | ss_cold | met |
-| read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.49 mV | tt, 0.2 V | met |
-| supply current | at most 10 uA | 6.98 uA | tt | met |
-| function, written level against read level | at most 5 mV | 0.359 mV | fs (0.348 mV at tt) | met |
-| write-buffer phase margin | at least 45 deg | 60.3 deg | ff_hot | met |
-| read-buffer phase margin | at least 45 deg | 59.4 deg | ff_hot | met |
-| bias start-up after the supply ramp | at most 100 us | 13.6 us | ss_cold, 1 us ramp | met |
-| model against transistors, 100 ms droop at k = 3 and k = 1 | at most 1 | 0.205 | ff_hot, 70 C | met |
-| droop after 1 s (stretch) | at most 200 uV | 28.5 uV | ff_hot, 37 C | met |
-| read-path noise 0.5 Hz to 1 kHz, .noise estimate (stretch) | at most 30 uVrms | 7.26 uVrms | ff_hot | met |
+| droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.263 mV | ff_hot, 70 C | met |
+| droop, 30 mismatch samples | at most 2 mV | 0.0876 mV | tt, 70 C | met |
+| TG reference droop over washold droop | at least 10 | 16.3 | ss_cold, 70 C | met |
+| pedestal on HOLD across the stored range | at most 2 mV | 0.446 mV | ff_hot (sf: 0.353 mV, signoff sim after the repair) | met at four corners in the run |
+| pedestal, 30 mismatch samples | at most 2 mV | 0.453 mV | tt | met |
+| acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 27.3 us | ss_cold (sf: 22.95 us, signoff sim after the repair) | met at four corners in the run |
+| read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.25 mV | tt, 0.2 V | met |
+| supply current | at most 10 uA | 8.42 uA | tt | met |
+| function, written level against read level | at most 5 mV | 0.364 mV | fs (0.354 mV at tt) | met |
+| write-buffer phase margin | at least 45 deg | 58.4 deg | ff_hot | met |
+| read-buffer phase margin | at least 45 deg | 48.7 deg | ff_hot | met |
+| bias start-up after the supply ramp | at most 100 us | 21.3 us | ss_cold, 1 us ramp | met |
+| model against transistors, 100 ms droop at k = 3 and k = 1 | at most 1 | 0.199 | ff_hot, 70 C | met |
+| droop after 1 s (stretch) | at most 200 uV | 2106 uV | ff_hot, 37 C (fs gave no value, its operating point failed) | missed |
+| read-path noise 0.5 Hz to 1 kHz, .noise estimate (stretch) | at most 30 uVrms | 6.85 uVrms | ff_hot | met |
 
 Rows of our own, in the same run:
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| largest neighbour difference of the inner nodes while tracking | at most 300 mV | 224 mV | ff_hot |
-| largest neighbour difference of the inner nodes through the longest hold of 150 ms | at most 200 mV | 50.2 mV | ff_hot, 70 C |
+| largest neighbour difference of the inner nodes while tracking | at most 300 mV | 194 mV | ff_hot |
+| largest neighbour difference of the inner nodes through the longest hold of 150 ms | at most 200 mV | 146 mV | ff_hot, 70 C |
+| largest abs(N2 - VOUT) while tracking, GUARD low and high | at most 300 mV | 284 mV | ss_cold |
 | delay between switch stages on the opening edge | at least 5 ns | 16.4 ns | ff_hot |
-| P to PB crossing skew on the opening edges | at most 1 ns | 0.36 ns | sf |
+| P to PB crossing skew on the opening edges | at most 1 ns | 0.981 ns | ff_hot |
+| gap between the guard phase and the switch chain | at least 5 ns | 15.3 ns | ff_hot |
 | final unit current of the bias, both ramps | 150 nA to 450 nA | 205 nA to 327 nA | ss_cold, ff_hot |
-| error after a track pulse of 30 us, full-range step | at most 5 mV | 0.356 mV | fs |
-| TG over washold droop at each stored level, smallest level (stretch) | at least 10 | 4.37 | ff_hot, 70 C, missed |
-| sw3 alone: HOLD settles within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml, tt, ss_cold, ff_hot) | at most 20 us | 6.38 us | ss_cold |
+| error after a track pulse of 30 us, full-range step | at most 5 mV | 0.352 mV | fs |
+| model's k = 3 relative error at every grid point above 10 uV | at most 0.25 | 0.125 | ss_cold, 70 C |
+| TG over washold droop at each stored level, smallest level (stretch) | at least 10 | 4.30 | ff_hot, 70 C, missed |
+| sw3 alone: HOLD settles within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml) | at most 20 us | 6.39 us | ss_cold |
 | tgref alone: largest on-resistance over the stored range (signoff/tgref.toml) | at most 750 kOhm | 440 kOhm | ss_cold |
 
-The locked ratio divides the worst droop of the TG (at a stored 0.2 V) by the worst of washold (at VDD-0.2 V). Level by level the advantage is smaller, and it shrinks with hold time, because the floor of washold near the top of the range is the N2 tub current carried through stage 3, which grows as t^2 while the TG droops as t. On the schematic with tubs of 5.05 x 4.00 um and 10.98 x 3.70 um (droop bench, 70 C, before the switch was extracted) the smallest ratio over the stored levels was 16 to 20 after 10 ms, 8.5 to 14 after 30 ms and 3.1 to 7.0 after 100 ms. With both gates extracted it is 51 to 59 after 10 ms, 21 to 26 after 30 ms and 4.4 (ff_hot) to 9.1 (ss_cold) after 100 ms. The TG's droop includes a step of 0.12 mV to 0.17 mV across the hold-phase input ramp, which 0.22 fF between WIN and HOLD in its layout carries. We claim the tenfold improvement only as the locked row defines it.
+Guarded hold, rows of our own in the same run:
 
-The longest hold is 150 ms at 70 C. After about 200 ms at ff_hot, N1 and N2 part by our own 200 mV (stage 1 pumps N1 at a stored 0.2 V), which a 400 ms washold-only run on the schematic showed. sw3 and tgref pass DRC with no error and match LVS in their own configurations. Our own LU.b and wide-line spacing script finds no violation on either drawn cell (tests/test_rules.py). Pictures of both layouts, generated by `make plots`, are in doc/plots.
+| figure | limit | worst | where |
+|---|---|---|---|
+| guarded droop after 100 ms over the grid | at most 0.1 mV | 4.07 uV | ff_hot, 70 C |
+| the same, 30 mismatch samples | at most 0.1 mV | 39.6 uV | ff_hot, 70 C |
+| guarded droop after 1 s, 30 mismatch samples | at most 1 mV | 0.369 mV | ff_hot, 70 C |
+| guarded droop after 1 s at 37 C, 30 mismatch samples (stretch) | at most 0.2 mV | 0.175 mV | ff_hot, 37 C |
+| TG over guarded droop level by level | at least 10 | 567 | ff_hot, 70 C |
+| the same, 30 mismatch samples | at least 10 | 52.3 | ff_hot, 70 C |
+| HOLD step when GUARD toggles in hold after a passive hold of 150 ms | at most 50 uV | 37.2 uV | ff_hot, 70 C |
+| function with GUARD high | at most 5 mV | 0.363 mV | fs |
+| read-buffer phase margin with the guards closed | at least 45 deg | 45.3 deg | ff_hot |
 
-The droop model (model/washold_model.py) integrates the switch in hold as a ladder of nodes, on current and capacitance tables that its command bench measures at each corner from the same netlists. In the same run its 100 ms droop at 70 C is 0.7 % (ff_hot) to 9.3 % (fs) above that of washold's transistors at the worst point, and its worst TG droop is within 0.1 % of the transistors', which sets model_agreement at 0.104 to 0.205. It predicts an improvement over the TG of 16.5 to 63.6 at three stages (transistors 18.1 to 64.1), 24.9 to 97.4 at two and 16.4 to 56.7 at four. Two or four stages are the model alone, with no circuit drawn or simulated behind them. The datasheet explains why two stages come out ahead: the node next to HOLD, pulled down by its tub, sets the droop, and at two stages it carries both inner capacitors.
+The guarded rows that follow the read buffer's offset run their samples at ff_hot, where stage 3 conducts most. A corner run without mismatch has only the systematic offset and reads many times too small, which the guard_droop row shows. With an offset sigma of 1.25 mV and 0.35 pS across stage 3 and the HOLD junctions at a stored 0.2 V (gdroop over 30 samples at ff_hot and 70 C on the first guard layout), three sigma gives about 56 uV after 100 ms and 0.56 mV after 1 s.
+
+The locked ratio divides the worst droop of the TG (at a stored 0.2 V) by the worst of washold (at VDD-0.2 V). Level by level the advantage is smaller, 4.30 (ff_hot) to 8.52 (ss_cold) after 100 ms, because the floor of washold near the top of the range is the N2 tub current carried through stage 3, which grows as t^2 while the TG droops as t. We claim the tenfold improvement only as the locked row defines it. In the guarded hold the level-by-level ratio is 567 or more at every corner.
+
+The 1 s row at 37 C was met only while the extraction wrote pre_layout=0, which cut the GIDL of every HV PMOS about three times. On the kit's default overlap, stage 1's GIDL pumps N1 at a stored 0.2 V and the passive droop after 1 s at ff_hot and 37 C is 2106 uV. The guarded hold holds that case to 0.175 mV. The longest passive hold stays 150 ms at 70 C, where inner_hold reads 146 mV at ff_hot. sw3 and tgref pass DRC with no error and match LVS in their own configurations, and our own LU.b and wide-line spacing script finds no violation on either (tests/test_rules.py). Pictures of both layouts, generated by `make plots`, are in doc/plots.
+
+The droop model (model/washold_model.py) integrates the switch in hold as a ladder of nodes, on current and capacitance tables that its command bench measures at each corner from the same netlists. In the same run model_agreement is 0.096 to 0.199 and our own relative row 0.058 to 0.125. The model also solves the guarded hold with N1 and N2 held at HOLD plus the offset. doc/datasheet.rst gives the model's figures, the error map after 1 s and the plots.
 
 The open items, with their reasons, are listed in signoff/pending.
 
