@@ -641,7 +641,9 @@ Limits of the simulation
 Open rows
 ---------
 
-In R6 signoff judges every row of sw3 and tgref met, with SIGNOFF PASS for each. washold ends SIGNOFF FAIL there on pedestal and settle at sf alone, whose runs stopped on "timestep too small" at PG. Both benches now run with a tighter charge tolerance, and R7 gives 0.353 mV and 22.95 us at sf. No whole run has been made since that change. Three items stand in signoff/pending, each with its reason:
+In R6 signoff judges every row of sw3 and tgref met, with SIGNOFF PASS for each. washold ends SIGNOFF FAIL there on pedestal and settle at sf alone, whose runs stopped on "timestep too small" at PG. Both benches now run with a tighter charge tolerance, and R7 gives 0.353 mV and 22.95 us at sf. A whole run of d0b1601 with that change measured settle at sf, but the pedestal bench stopped at sf again, 265 us in, on PG. Four items stand in signoff/pending, each with its reason:
+
+- pedestal at sf has no value, because its run stops on PG about 70 ns after a hold edge. A lone signoff sim at sf ran through and read 0.353 mV (R7), and the other corners read 0.295 mV to 0.446 mV. The device on PG that stalls the step control is not yet found.
 
 - The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. Neither drawn cell has an LU.b or wide-line spacing violation in R6.
 - tg_ratio_level, a stretch row of our own, misses at 4.30 (ff_hot) to 8.52 (ss_cold) in R6 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made on the passive hold, and the guarded hold reaches 567.

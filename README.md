@@ -39,14 +39,14 @@ The passive hold is rated up to 150 ms at 70 C. The guarded hold costs nothing i
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 11f89af with an empty HOME, 45 minutes on 8 cores. sw3 and tgref passed SIGNOFF PASS. washold ended SIGNOFF FAIL, because the acquisition and pedestal benches stopped at sf with "timestep too small" on the guard phase PG, so those two rows have no value at sf from that run. Both benches now run with a charge tolerance of 1e-16, as the function bench does, and `signoff sim` at sf then gave the figures marked below. Every other row of washold was met or, for a stretch row, printed. sw3 and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl) with the kit's default overlap (pre_layout=1) on every transistor and both ends of each shorted dummy as drawn, and the tub junctions of cells/sw3tubs.spice sit beside sw3. Every other block is simulated from its schematic with estimated wire loads. Leakage runs at gmin 1e-18 S. Worst is over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
+Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 11f89af with an empty HOME, 45 minutes on 8 cores. sw3 and tgref passed SIGNOFF PASS. washold ended SIGNOFF FAIL, because the acquisition and pedestal benches stopped at sf with "timestep too small" on the guard phase PG, so those two rows have no value at sf from that run. Both benches now run with a charge tolerance of 1e-16, as the function bench does. A whole run of d0b1601 with that change then measured acq at sf (22.95 us), but the pedestal bench stopped at sf again, 265 us in, so pedestal at sf stands in signoff/pending. Every other row of washold was met or, for a stretch row, printed. sw3 and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl) with the kit's default overlap (pre_layout=1) on every transistor and both ends of each shorted dummy as drawn, and the tub junctions of cells/sw3tubs.spice sit beside sw3. Every other block is simulated from its schematic with estimated wire loads. Leakage runs at gmin 1e-18 S. Worst is over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
 | droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.263 mV | ff_hot, 70 C | met |
 | droop, 30 mismatch samples | at most 2 mV | 0.0876 mV | tt, 70 C | met |
 | TG reference droop over washold droop | at least 10 | 16.3 | ss_cold, 70 C | met |
-| pedestal on HOLD across the stored range | at most 2 mV | 0.446 mV | ff_hot (sf: 0.353 mV, signoff sim after the repair) | met at four corners in the run |
+| pedestal on HOLD across the stored range | at most 2 mV | 0.446 mV | ff_hot (sf: no value, the run stops; 0.353 mV in a lone signoff sim) | open at sf, in signoff/pending |
 | pedestal, 30 mismatch samples | at most 2 mV | 0.453 mV | tt | met |
 | acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 27.3 us | ss_cold (sf: 22.95 us, signoff sim after the repair) | met at four corners in the run |
 | read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.25 mV | tt, 0.2 V | met |
