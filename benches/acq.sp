@@ -23,7 +23,8 @@ Cload vout 0 5p
 set num_threads=1
 option method=gear reltol=1e-4 chgtol=1e-16
 save v(vout)
-tran 20n 440u
+* Without a largest step, ngspice holds every step to the print step.
+tran 20n 440u 0 200n
 
 * Finals are read just before each track window closes and include the buffers' offset.
 meas tran fr find v(vout) at=239u

@@ -11,8 +11,8 @@ RECORD = ROOT / "doc" / "records" / "droop_tolerance.txt"
 CORNERS = ["tt", "ff_hot"]
 LIMIT = 0.05
 
-OPTIONS = ".option gmin=1e-18 abstol=1e-15 chgtol=1e-17 reltol=1e-5 method=gear"
-TIGHT = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-18 reltol=1e-6 method=gear"
+OPTIONS = ".option gmin=1e-18 abstol=1e-15 chgtol=1e-14 reltol=1e-5 method=gear"
+TIGHT = ".option gmin=1e-18 abstol=1e-16 chgtol=1e-15 reltol=1e-6 method=gear"
 
 
 def tighten(deck):
@@ -41,7 +41,7 @@ def change(normal, tighter):
 def record_line(corner, normal, tighter):
     moved = change(normal, tighter)
     verdict = "under" if moved < LIMIT else "over"
-    return (f"{corner} 70C: droop_mv {normal:.4g} at reltol 1e-5 and abstol 1e-15, {tighter:.4g} with both "
+    return (f"{corner} 70C: droop_mv {normal:.4g} at reltol 1e-5, abstol 1e-15 and chgtol 1e-14, {tighter:.4g} with all three "
             f"ten times tighter; change {100 * moved:.3g} % ({verdict} 5 %)")
 
 

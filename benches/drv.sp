@@ -11,7 +11,12 @@ Rsample SRC SAMPLE 1k
 Vguard GSRC 0 pwl(0 {vdd} 30u {vdd} 30.002u 0 32u 0 32.002u {vdd} 33u {vdd} 33.002u 0)
 Rguard GSRC GUARD 1k
 
-Xdrv VDD 0 SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB drv
+* BIAS
+* The bias runs from a supply of its own, so that drv_ua is the driver's current alone.
+Vbias VBIAS 0 {vdd}
+Xbias VBIAS 0 NB PB NC PC bias
+
+Xdrv VDD 0 NB PB SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB drv
 
 * SWITCH LOAD
 Vwin WSRC 0 {vdd/2}
@@ -31,7 +36,8 @@ set num_threads=1
 * gmin is 1e-18 S because drv_ua is a leakage figure.
 option method=gear gmin=1e-18 reltol=1e-4
 save v(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p3) v(p3b) v(pg) v(pgb) i(vdd)
-tran 0.05n 35u 0 0.2n
+* At ff_hot a 1 ns largest step moved the crossings by under 5 ps against 0.2 ns.
+tran 0.05n 35u 0 1n
 
 * NORMALISED PHASES
 let s3 = v(p3) / v(vdd)

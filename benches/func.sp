@@ -40,10 +40,13 @@ Rguard guardin guard 1k
 Xdut vdd 0 vin sample guard vout washold
 Cload vout 0 5p
 
-* At fs with GUARD low and every HV PMOS of sw3 on the kit's default overlap, the operating
-* point failed gmin and source stepping on the N1 tub diode. A guess at the input's level
-* on the hold side lets it converge.
+* At fs with GUARD low the operating point fails gmin and source stepping, first on the N1
+* tub diode and, since stage 1's ramp comes from the bias, in the driver with the bias at
+* zero. Guesses at the input's level on the hold side and at the driver's track levels let
+* it converge.
 .nodeset v(xdut.n1)=0.2 v(xdut.n2)=0.2 v(xdut.hold)=0.2 v(vout)=0.2
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.p3)={vdd} v(xdut.p3b)=0
+.nodeset v(xdut.pg)=0 v(xdut.pgb)={vdd}
 
 .control
 set num_threads=1
@@ -51,7 +54,8 @@ set num_threads=1
 * when a fast stage 1 edge kicks N1 below ground; at the default the run stopped there.
 option method=gear reltol=1e-4 chgtol=1e-16
 save v(vin) v(vout) v(written) v(xdut.n1) v(xdut.n2) v(xdut.hold)
-tran 20n 592u
+* Without a largest step, ngspice holds every step to the print step.
+tran 20n 592u 0 100n
 
 * READ BACK AT THE END OF EACH HOLD
 meas tran r1 find v(vout) at=123u

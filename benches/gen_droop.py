@@ -74,6 +74,14 @@ def keep_least(value, variable):
     return [f"if {value} < ${variable}", f'  set {variable} = "$&{value}"', "end"]
 
 
+# The charge tolerance sets the cost of the hold edge and a floor of about 1 uV at
+# 1e-14 C (ngspice's default), 0.1 uV at 1e-16 C. The passive figures are hundreds of uV,
+# the guarded ones a few uV.
+CHARGE_TOLERANCE = {False: "1e-14", True: "1e-16"}
+CHARGE_NOTE = {False: "* The charge tolerance is ngspice's default, a floor near 1 uV on figures of hundreds of uV.",
+               True: "* The guarded figures are a few uV, so the charge tolerance is 1e-16 C, a floor near 0.1 uV."}
+
+
 def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=(), guard=False):
     end = START + hold_time
     times = [(f"_{name}", START + at) for name, at in checks] + [("", end)]
@@ -85,7 +93,8 @@ def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=(), guard=F
         "",
         "* Leakage of fA needs gmin far below the 1e-12 S default, so gmin is 1e-18 S here.",
         "* Options stay on the dot line, because every reset below reloads them from there.",
-        ".option gmin=1e-18 abstol=1e-15 chgtol=1e-17 reltol=1e-5 method=gear",
+        CHARGE_NOTE[guard],
+        f".option gmin=1e-18 abstol=1e-15 chgtol={CHARGE_TOLERANCE[guard]} reltol=1e-5 method=gear",
         ".param stored=0 held=0",
         "",
         "* SUPPLY AND PHASES",

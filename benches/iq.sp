@@ -18,7 +18,8 @@ Cload vout 0 5p
 set num_threads=1
 option method=gear reltol=1e-4
 save i(vdd)
-tran 20n 205u
+* Without a largest step, ngspice holds every step to the print step.
+tran 20n 205u 0 200n
 
 * Average over the last whole cycle, after start-up.
 meas tran iavg avg i(vdd) from=105u to=205u

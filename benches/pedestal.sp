@@ -24,7 +24,8 @@ Cload vout 0 5p
 set num_threads=1
 option method=gear reltol=1e-4 chgtol=1e-16
 save v(xdut.hold) v(xdut.n1) v(xdut.n2)
-tran 10n 355u
+* Without a largest step, ngspice holds every step to the print step.
+tran 10n 355u 0 200n
 
 * STEP ON HOLD AT EACH LEVEL
 meas tran b0 find v(xdut.hold) at=54.98u

@@ -35,26 +35,33 @@ XCPW P VSS cparasitic c=5f                  ; route to the switch
 XCBWW PB VSS cparasitic c=5f
 .ends drvphase
 
-* Stage 1 closes through long starved devices into 0.6 pF, a ramp of about 18 us. The
-* chain then moves slowly enough that the drop across each inner stage stays below
-* 0.3 V, and the read buffer follows HOLD within 0.3 V of N2, when WIN has moved by up
-* to VDD-0.4 V during hold. The opening devices are as
-* fast as those of the other stages.
-.subckt drvphase1 VDD VSS D P PB
-XIAP A D VDD VDD sg13_hv_pmos w=7.5u l=0.45u    ; 7.5 times drvinv, for the starved gate load
-XIAN A D VSS VSS sg13_hv_nmos w=3.75u l=0.45u
-XTN D VDD B VSS sg13_hv_nmos w=5u l=0.45u       ; 5 times drvphase, for the starved gate load
-XTP D VSS B VDD sg13_hv_pmos w=12.5u l=0.45u
-XMPP P A VDD VDD sg13_hv_pmos w=0.3u l=240u   ; starved, 18.4 us closing ramp at tt
-XMPN P A VSS VSS sg13_hv_nmos w=2.2u l=0.45u   ; opening, 1.7 ns into XCP
-XMBP PB B VDD VDD sg13_hv_pmos w=6.4u l=0.45u  ; opening, matched to XMPN
-XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=638u   ; starved, 17.7 us closing ramp at tt
-XCP P VSS cap_cmim w=20u l=20u              ; 0.6 pF, keeps the starved devices short
+* Stage 1 closes on a linear ramp of about 18 us, set by a mirror of the bias current into
+* 0.6 pF. The chain then moves slowly enough that the drop across each inner stage stays
+* below 0.3 V, and the read buffer follows HOLD within 0.3 V of N2, when WIN has moved by up
+* to VDD-0.4 V during hold. A small switch gates each mirror, and the mirror sits on the rail
+* side, so its drain rests at the rail while the switch is off. Long starved devices in the
+* mirrors' place dumped their channel charge on the phase nodes at the hold edge (P1B to
+* -0.43 V at sf), and ngspice stopped there. The opening devices are as fast as those of
+* the other stages.
+.subckt drvphase1 VDD VSS NBIAS PBIAS D P PB
+XIAP A D VDD VDD sg13_hv_pmos w=3u l=0.45u      ; three times drvinv, for the wide opening gates
+XIAN A D VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+XTN D VDD B VSS sg13_hv_nmos w=2.5u l=0.45u     ; B drives twice the gate width of A
+XTP D VSS B VDD sg13_hv_pmos w=6.25u l=0.45u
+XMPS PS PBIAS VDD VDD sg13_hv_pmos w=1.4u l=4u  ; 0.35 IU, 88 nA into XCP at tt
+XMPW P A PS VDD sg13_hv_pmos w=0.5u l=0.45u
+XMPN P A VSS VSS sg13_hv_nmos w=2.2u l=0.45u    ; opening, 1.7 ns into XCP
+XMBP PB B VDD VDD sg13_hv_pmos w=6.4u l=0.45u   ; opening, matched to XMPN
+XMNW PB B NS VSS sg13_hv_nmos w=0.5u l=0.45u
+XMNS NS NBIAS VSS VSS sg13_hv_nmos w=0.7u l=4u  ; 0.35 IU
+XCP P VSS cap_cmim w=20u l=20u                  ; 0.6 pF
 XCB PB VSS cap_cmim w=20u l=20u
 XCA A VSS cparasitic c=2f
 XCBW B VSS cparasitic c=2f
 XCPW P VSS cparasitic c=5f
 XCBWW PB VSS cparasitic c=5f
+XCPS PS VSS cparasitic c=1f
+XCNS NS VSS cparasitic c=1f
 .ends drvphase1
 
 * G follows GD while both S0 and D0 are low, and is low otherwise. Pass gates
@@ -76,7 +83,7 @@ XCH H VSS cparasitic c=2f
 XCG G VSS cparasitic c=2f
 .ends drvguard
 
-.subckt drv VDD VSS SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB
+.subckt drv VDD VSS NB PB SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB
 
 * INPUT BUFFERS
 XIN1 VDD VSS SAMPLE SB drvinv
@@ -103,5 +110,5 @@ XPHG VDD VSS G PG PGB drvphase
 * PHASE PAIRS
 XPH3 VDD VSS D3 P3 P3B drvphase
 XPH2 VDD VSS D2 P2 P2B drvphase
-XPH1 VDD VSS D1 P1 P1B drvphase1
+XPH1 VDD VSS NB PB D1 P1 P1B drvphase1
 .ends drv

@@ -2,7 +2,7 @@
 
 * BIAS AND PHASES
 Xbias VDD VSS NB PB NC PC bias
-Xdrv VDD VSS SAMPLE VSS P1 P1B P2 P2B P3 P3B PG PGB drv
+Xdrv VDD VSS NB PB SAMPLE VSS P1 P1B P2 P2B P3 P3B PG PGB drv
 
 * Only stage 3's phases drive the reference gate. P1 and P2 are left open, so the driver sees a lighter load than in washold.
 * The driver's GUARD is tied to VSS, so the guard phases stay low.

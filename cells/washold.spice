@@ -2,7 +2,7 @@
 
 * BIAS AND PHASES
 Xbias VDD VSS NB PB NC PC bias
-Xdrv VDD VSS SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB drv
+Xdrv VDD VSS NB PB SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB drv
 
 * WRITE PATH
 Xwbuf VDD VSS NB PB NC PC VIN WIN WIN wbuf

@@ -28,6 +28,7 @@ Driver
 - **A three-input NOR for the guard phase stopped the operating point.** PG was first made as NOR(S0, D0, not GUARD), a static gate with three PMOS in series. The drv bench at tt (schematic, gmin 1e-18 S) then failed its operating point, the transient fallback included ("timestep too small"), while the same deck with an inverter in the NOR's place reached it by gmin stepping. The selection is now made by pass gates and single pull devices in drvguard, and guard_gap read 19.2 ns at tt.
 - **The drv bench lost its operating point with the guards on its load.** On the extracted switch, gmin stepping and source stepping at 1e-18 S failed at tt and ff_hot, and at ff_hot the transient fallback stopped with "timestep too small". The deck now sets the driver's nodes to their track levels with .nodeset, and the operating point converges directly at tt, ss_cold and ff_hot, where guard_gap reads 15.8 ns to 23.8 ns.
 - **Slow settling looked like static current.** The driver seemed to draw 155 nA because the slow ramp was still moving in the measured window. The windows were moved well after each edge.
+- **Stage 1's starved devices kicked its phases past the rails.** The closing ramp of stage 1 came from a 0.3/240 um PMOS and a 0.3/638 um NMOS switched at their gates, 72 um2 and 191 um2 of gate. On the hold edge each one turned off and left its channel charge on its phase node, so P1 rose to 3.51 V and P1B fell to -0.43 V at sf, and ngspice stopped there with "timestep too small" 73 ns after the edge (pedestal at sf, CI netlists of d0b1601, found by dumping every driver node up to the stop). Channels that long also have transit times of several us, near the ramp itself, where a quasi-static model no longer holds. Each ramp now comes from a mirror of the bias current, 0.35 IU (1.4/4 um PMOS on PB, 0.7/4 um NMOS on NB), gated by a 0.5/0.45 um switch on the phase side. The mirror's drain rests at its rail while the switch is off, so nothing floats and only a few fF are shared on the closing edge. The driver now takes NB and PB. The closing ramp (10 % to 90 %, drv bench) is 17.7 us at tt, 13.8 us at ff_hot and 21.3 us at ss_cold. With the large gates gone the input devices of drvphase1 are three times drvinv, and the crossing skew fell from 0.98 ns to 0.19 ns at ff_hot (0.11 ns to 0.33 ns over the corners). The pedestal bench now runs through at sf with 0.353 mV, and vout_drop reads 254 mV to 263 mV at the five corners (func bench, signoff sim, schematic).
 
 Buffers
 -------
@@ -131,10 +132,11 @@ Benches
 - **Droop from two meas results resolved only 1 uV.** A meas result keeps 7 digits, which on a 3 V node is 1 uV, so the first tolerance record read 0.00 %. Each drift is now taken on the node less its first vector value, and the record reads 0.129 % at tt and 0.0128 % at ff_hot.
 - **A brace expression in a B source is pasted without parentheses.** In the stand-in cells of the droop measurement test, `0.02m*{1-held}` became `0.02m*1-held` and moved the node by 0.5 V. Every brace term in a product is now placed in parentheses.
 - **The function bench stopped under the planted fast stage 1 edge.** With the switch extracted with its measured dummy areas, the faulted washold kicked N1 below ground, and ngspice stopped with "timestep too small" on the tub diode of N1 at tt and ss_cold. The fault then went uncaught, although inner_drop read 821 mV to 918 mV at the other three corners. The bench now runs with chgtol = 1e-16, and the faulted run reads 824 mV at tt and 730 mV at ss_cold (signoff sim on a patched copy). At tt the figures of the real design moved by at most 3 uV.
-- **The acquisition and pedestal benches stopped at sf on the guard phase.** In the CI run of 11f89af, with the guard driver and the wider stage 1 drivers, both benches stopped at sf with "timestep too small" on PG, about 70 ns after a hold edge (40.07 us in acq, 195.07 us in pedestal), while stage 1 opens. washold ended SIGNOFF FAIL on those two items alone. Both benches now run with chgtol = 1e-16, as the function bench does, and signoff sim at sf reads settle_us = 22.95 and pedestal_mv = 0.353 with no error. We have not found which device on PG sets the step control, and the driver's guard cell is the first place to look when the driver is drawn.
+- **The acquisition and pedestal benches stopped at sf on the guard phase.** In the CI run of 11f89af, with the guard driver and the wider stage 1 drivers, both benches stopped at sf with "timestep too small" on PG, about 70 ns after a hold edge (40.07 us in acq, 195.07 us in pedestal), while stage 1 opens. washold ended SIGNOFF FAIL on those two items alone. Both benches now run with chgtol = 1e-16, as the function bench does, and signoff sim at sf reads settle_us = 22.95 and pedestal_mv = 0.353 with no error. The tighter tolerance did not cure it, because the cause was in the driver's stage 1 ramp (see the entry under Driver). A whole CI run of d0b1601 stopped the pedestal bench again at sf, 265 us in, until the starved devices were replaced.
 - **The 1 s row at ff_hot and 37 C passed only on a shortened gate overlap.** The first cut read 1680 uV there, on the schematic. The extracted switch then read 28.5 uV (CI run of 6aca9df), because the extraction wrote pre_layout=0 on every device, which cuts the GIDL of the HV PMOS about 3 times (see the overlap entry under Layout). With the kit's default overlap the droop1s bench at 37 C (signoff sim, extracted switch, pre_layout=1) reads 1672 uV at ff_hot and 17.8 uV at tt. The worst is at a stored 0.2 V, where stage 1's PMOS pumps N1 up by 0.40 V in 1 s and HOLD follows upward. Nothing is fixed yet, and the stretch row droop_1s_37c is missed on this first attempt on the default overlap.
 - **The guarded droop of an offset bench seed belongs to another read buffer.** The kit draws mismatch in the order of the instances, so one seed gives a different read buffer in each netlist. Seed 29 gives +3.54 mV in the offset bench at 0.2 V and +0.33 mV as VOUT - HOLD of washold in track, at ff_hot and 70 C (one operating point of washold with seed 29's header from the offset bench, the extracted switch). The guard record therefore chooses its two samples by the offset measured in its own netlist, and the gdroop deck prints the offset of each grid point beside its droop.
-- **The hold edge sets the cost of a droop run.** In one guarded washold point at ff_hot and 70 C (gdroop deck, washold alone), about 2,900 of 3,050 time points and 6.3 s of 6.5 s fall within 0.6 us of the hold edge, at reltol 1e-5 and chgtol 1e-17, and the 100 ms of hold cost under 0.3 s. The droop bench at ff_hot took 76 s before the guards (pre_layout=0) and 140 s with the guard driver's two more delay cells and guard phase (default overlap on the HV PMOS), each a signoff sim of one run. reltol 1e-4 halves the edge, but the droop bench needed 1e-5 to pass all 30 samples. Looser tolerances for the edge alone, switched back with stop and resume, stopped with "Too many iterations without convergence", so the guarded decks keep the options of the droop decks.
+- **The hold edge sets the cost of a droop run.** In one guarded washold point at ff_hot and 70 C (gdroop deck, washold alone), about 2,900 of 3,050 time points and 6.3 s of 6.5 s fall within 0.6 us of the hold edge, at reltol 1e-5 and chgtol 1e-17, and the 100 ms of hold cost under 0.3 s. The droop bench at ff_hot took 76 s before the guards (pre_layout=0) and 140 s with the guard driver's two more delay cells and guard phase (default overlap on the HV PMOS), each a signoff sim of one run. reltol 1e-4 halves the edge, but the droop bench needed 1e-5 to pass all 30 samples. Looser tolerances for the edge alone, switched back with stop and resume, stopped with "Too many iterations without convergence", so the guarded decks keep the options of the droop decks. Most of the cost at the edge is the charge tolerance, which limits the step wherever a small device charge moves. At the default of 1e-14 C the passive droop deck takes half the time of 1e-17 C and its figure moves by 0.4 % (0.2626 mV to 0.2616 mV at ff_hot, stored and held 0.2 V), but the guarded figure of a few uV moves by about 1 uV. The passive decks now run at 1e-14 C and the guarded ones at 1e-16 C, where the guarded figure moved by at most 0.1 uV in three points checked (tt, ff_hot, and ff_hot sample 7).
+- **Every step was held to the print step.** ngspice takes the print step as the largest step when none is given, so the pedestal bench (10 ns over 355 us) took 46,000 points and the function bench 45,000. On the CI netlists of d0b1601 at tt, a largest step of 500 ns moved settle_us by 0.014 us and idd_ua by 0.4 nA, left pedestal_mv unchanged, and cut the points four to six times. These three benches now run at 200 ns. The function bench at ff_hot stopped at 500 ns with "timestep too small" on the N1 tub diode, while WIN slewed by 3.2 V in hold, and runs at 100 ns, where vout_drop read within 1.1 mV of the 20 ns run. The drv bench ran at 0.2 ns (175,000 points). At ff_hot 1 ns moved its crossings by under 5 ps, and it runs at 1 ns.
 - **VOUT and N2 part by 663 mV while tracking.** The func bench at ff_hot reads vout_drop_mv = 662.6 with GUARD low and 662.6 with GUARD high (signoff sim, extracted switch). The largest difference comes on the falling full-range step of the third cycle, 0.55 V (GUARD low) and 0.60 V (GUARD high) on the falling step of the 30 us pulse, and 0.43 V on the rising full-range step. While tracking, N2 leads HOLD and the read buffer slews VOUT after it, and VOUT's diffusions sit in the N2 tub in either mode, so one of them is forward biased by this much. On the falling step VOUT stood 0.66 V above N2, which forward-biases VOUT's P+ in the N2 ring, and on the rising step N2 stood 0.43 V above VOUT (signed rerun of the same deck at ff_hot, GUARD low). A faster read buffer and a slower stage 1 ramp brought it under the limit (see the entry on the read buffer's lag under Buffers).
 - **The function bench lost its operating point at fs with GUARD low.** With every sg13_hv_pmos of the extracted sw3 on the kit's default overlap, gmin and source stepping failed on the N1 tub diode and the transient fallback stopped with "timestep too small" (signoff sim at fs, and again with pre_layout removed from every device). The same deck on the netlist with pre_layout=0 converged, and with GUARD high it reached a point only through the transient fallback, which gave err_mv 0.3778 against 0.3656 from a settled point. A nodeset of 0.2 V on N1, N2, HOLD and VOUT, the input's level at the start, now lets gmin stepping converge at fs in both modes. At tt every figure stayed within 2 uV.
 

@@ -10,7 +10,7 @@ RTOL = 1e-8
 ATOL = 2e-9                     # volts, on the deviation of each node from its start
 DV_SCALE = 10e-3                # asinh(dv / DV_SCALE) is linear through the 1 mV and 3 mV columns
 NOISE_BAND = (0.5, 1e3)
-READ_OFFSET_SIGMA = 1.49e-3     # volts, the offset_sigma row (30 samples at tt, schematic, CI run of 6aca9df)
+READ_OFFSET_SIGMA = 1.25e-3     # volts, the offset_sigma row (30 samples at tt, schematic, CI run of 11f89af)
 TEXT_COLUMNS = {"node", "other"}
 STAGE_COLUMNS = ("vnode", "dv", "current")
 
