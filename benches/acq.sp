@@ -19,6 +19,12 @@ Rguard guardin guard 1k
 Xdut vdd 0 vin sample guard vout washold
 Cload vout 0 5p
 
+* At fs the operating point fails gmin and source stepping unless Newton starts near the
+* input's level on the hold side and the driver's track levels.
+.nodeset v(xdut.n1)={vlo} v(xdut.n2)={vlo} v(xdut.hold)={vlo} v(vout)={vlo}
+.nodeset v(xdut.p1)={vdd} v(xdut.p1b)=0 v(xdut.p2)={vdd} v(xdut.p2b)=0 v(xdut.p3)={vdd} v(xdut.p3b)=0
+.nodeset v(xdut.pg)=0 v(xdut.pgb)={vdd}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4 chgtol=1e-16

@@ -55,7 +55,7 @@ set num_threads=1
 option method=gear reltol=1e-4 chgtol=1e-16
 save v(vin) v(vout) v(written) v(xdut.n1) v(xdut.n2) v(xdut.hold)
 * Without a largest step, ngspice holds every step to the print step.
-tran 20n 592u 0 100n
+tran 20n 592u 0 50n
 
 * READ BACK AT THE END OF EACH HOLD
 meas tran r1 find v(vout) at=123u
