@@ -56,27 +56,4 @@ xmln lim_n NB VSS VSS sg13_hv_nmos w=12u l=4u       ; 6 NB units, sinks at most 
 xccp OUT top_r cap_cmim w=25.8u l=25.8u             ; 1 pF, unity gain near 350 kHz at the rails
 xccn OUT bot_r cap_cmim w=25.8u l=25.8u             ; as xccp
 
-* WIRE LOADS
-xw1 tail_n VSS cparasitic c=3f
-xw2 tail_p VSS cparasitic c=3f
-xw3 top_l VSS cparasitic c=3f
-xw4 top_r VSS cparasitic c=3f
-xw5 bot_l VSS cparasitic c=3f
-xw6 bot_r VSS cparasitic c=3f
-xw7 mid_top VSS cparasitic c=2f
-xw8 mid_bot VSS cparasitic c=3f
-xw9 gate_p VSS cparasitic c=3f
-xw10 gate_n VSS cparasitic c=3f
-xw11 ab_p VSS cparasitic c=2f
-xw12 ab_n VSS cparasitic c=2f
-xw13 stack_p VSS cparasitic c=1f
-xw14 stack_n VSS cparasitic c=1f
-xw15 OUT VSS cparasitic c=5f
-xw16 IN VSS cparasitic c=2f
-xw17 FB VSS cparasitic c=3f
-xw18 lim_p VSS cparasitic c=2f
-xw19 lim_n VSS cparasitic c=2f
-xw20 lim_sp VSS cparasitic c=1f
-xw21 lim_sn VSS cparasitic c=1f
-
 .ends wbuf

@@ -198,3 +198,33 @@ Layout
 - **VG's Metal2 pad left a notch.** The pad under VG's via stack was drawn 0.28 um tall, 10 nm less than the pads of the kit's via procedure, and DRC found two M2.b errors (signoff run signoff/sw3.toml). The pad is now 0.30 um tall.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.
+- **The class-AB rows of the write buffer lay more than 20 um from a well tie.** The first wbuf layout with a matching LVS had n-taps only above the PMOS mirror and below the PMOS input pair, and DRC found 17 LU.a errors on the class-AB rows between them (signoff run signoff/wbuf.toml). A third tap row now lies between the PMOS mirror and the input pair.
+- **A dummy's tie left a Metal1 notch over its rail via.** In the PMOS output row the VDD track lay 0.14 um below the Metal1 that ties each dummy's gate, source and drain, and DRC found two M1.b errors (signoff run signoff/wbuf.toml). The tie now reaches down over the via wherever the rail's track lies that close.
+- **Long output-gate wiring cost the write buffer 11 deg of margin.** The first floorplan kept the class-AB control in the bands of the input pairs, two bands from the output devices, and ran every net to one column of risers at the right. On the extracted buffer wbuf_pm_deg read 47.4 deg at ff_hot and 53.7 deg at tt, against 58.9 deg and 65.1 deg on the schematic without wire loads (stability bench, signoff sim). With every wiring capacitor of the buffer deleted from the extracted netlist the margin at ff_hot came back to 58.3 deg, and with those of gate_p and gate_n alone deleted (82 fF and 64 fF, much of it coupling to mid_top and mid_bot on neighbouring tracks and risers) to 56.0 deg. Each floorplan below was run on the stability bench, extracted buffer, signoff sim.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - floorplan
+       - gate_p, gate_n
+       - buffer wiring (pex)
+       - wbuf_pm_deg ff_hot
+       - wbuf_pm_deg tt
+     * - 1. class-AB control in the input-pair bands, every riser at the right
+       - 82 fF, 64 fF
+       - 877 fF
+       - 47.4 deg
+       - 53.7 deg
+     * - 2. class-AB control and cascodes beside the output rows, every riser at the right
+       - 45 fF, 41 fF
+       - 772 fF
+       - 49.8 deg
+       - not run
+     * - 3. as 2, with the risers of the output and class-AB nets beside their rows, and the output gates a free track away from the mirror branch
+       - 25 fF, 23 fF
+       - 626 fF
+       - 53.2 deg
+       - 60.0 deg
+
+  Floorplan 3 is kept. Of the 5.7 deg still lost at ff_hot, the output gates account for 3.2 deg (56.4 deg with their wiring deleted).
+- **Magic counts every gate area as wiring capacitance.** The kit's extraction rules give poly 87.4 aF/um2 to the substrate or well over every poly type, the transistor gates included, so each channel is counted again beside the model's own gate capacitance. A lone 4/16 um NMOS extracts with 8.6 fF from gate to substrate. Over the write buffer's 1720 um2 of gate this is about 150 fF of the 626 fF that pex reports, 65 fF of it between PB and VDD and 22 fF each on IN, FB and mid_bot. The extracted buffer is therefore somewhat slower than the silicon. We keep Magic's figures, and layout/extract.tcl is unchanged.
