@@ -116,6 +116,42 @@ Buffers
 
   The offset sigma fell from 1.49 mV to 1.25 mV, so the guarded droop rows, which follow it, were not rerun. The read-buffer margin at ff_hot is 45.3 deg with the guards closed, well under the 55 deg we would like before the buffers are drawn. The stage 1 skew of 0.98 ns is close to its limit, and it is the figure to watch when the driver is drawn.
 
+- **The extracted write buffer lengthened acquisition by 2.7 us, and its recovery from the current bound sets much of the rest.** On the acq bench with wbuf, sw3 and tgref extracted, settle_us is 26.5 us at tt and 21.5 us at ff_hot, against 23.9 us and 19.5 us with every block from its schematic (signoff sim, falling step the slower). Deleting every wiring capacitor of the buffer from its extracted netlist gives 24.9 us at tt, and deleting only those of gate_p and gate_n gives 25.2 us. A dump of the falling step at tt shows where the time goes. WIN reaches its new level 6 us after the edge, while stage 1 is still closing. From 270 us to 277 us the chain discharges into WIN at the buffer's 1.5 uA bound, with both output gates and top_r at VDD and bot_r pumped from 0.37 V to 1.84 V through the compensation capacitor. When the chain's charge is gone WIN undershoots to 0.13 V, and the buffer rings until 286 us. The acquisition goal of 15 us is not reached. We made two sizing attempts on the schematic (acq, func and iq at tt, acq and func at ff_hot, stability at ff_hot, signoff sim --schematic, every block from its schematic).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - attempt
+       - settle_us tt, ff_hot
+       - wbuf_pm_deg ff_hot
+       - inner_drop tt, ff_hot
+       - vout_drop tt, ff_hot
+       - idd_ua tt
+       - kept
+     * - schematic as drawn
+       - 23.9 us, 19.5 us
+       - 58.9 deg
+       - 168 mV, 197 mV
+       - 260 mV, 266 mV
+       - 8.34 uA
+       - drawn
+     * - 1. current limit of 9 units (xmlp 36/4 um, xmln 18/4 um) with the replicas at a third (xmsp0 12/4 um, xmsn0 6/4 um)
+       - 21.8 us, 16.5 us
+       - 60.8 deg
+       - 235 mV, 255 mV
+       - 405 mV, 382 mV
+       - 8.42 uA
+       - no, vout_drop missed
+     * - 2. summing stage at 3 IU: xmp5 and xmp6 36/12 um, xmn9 and xmn10 12/16 um, cascodes, floating source and class-AB devices 1.5 times as wide
+       - 22.7 us, 16.3 us
+       - 58.8 deg
+       - 171 mV, 196 mV
+       - 266 mV, 269 mV
+       - 8.76 uA
+       - no
+
+  A faster chain makes the read buffer lag HOLD, so the bound cannot rise while vout_drop stays under 300 mV. Attempt 2 meets every row but gains only 1.2 us at tt for 0.42 uA, and it would redraw twelve devices, so the drawn sizes stand. The remaining levers are a clamp that keeps the output gates and bot_r off the rails while the bound holds, and a faster closing ramp of stage 1, both circuit changes that were not tried. In attempt 2 signoff judged no value of track_min at ff_hot (0.154 mV), because it took the figure for one printed without its unit's prefix.
+
 Bias
 ----
 
@@ -200,7 +236,7 @@ Layout
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.
 - **The class-AB rows of the write buffer lay more than 20 um from a well tie.** The first wbuf layout with a matching LVS had n-taps only above the PMOS mirror and below the PMOS input pair, and DRC found 17 LU.a errors on the class-AB rows between them (signoff run signoff/wbuf.toml). A third tap row now lies between the PMOS mirror and the input pair.
 - **A dummy's tie left a Metal1 notch over its rail via.** In the PMOS output row the VDD track lay 0.14 um below the Metal1 that ties each dummy's gate, source and drain, and DRC found two M1.b errors (signoff run signoff/wbuf.toml). The tie now reaches down over the via wherever the rail's track lies that close.
-- **Long output-gate wiring cost the write buffer 11 deg of margin.** The first floorplan kept the class-AB control in the bands of the input pairs, two bands from the output devices, and ran every net to one column of risers at the right. On the extracted buffer wbuf_pm_deg read 47.4 deg at ff_hot and 53.7 deg at tt, against 58.9 deg and 65.1 deg on the schematic without wire loads (stability bench, signoff sim). With every wiring capacitor of the buffer deleted from the extracted netlist the margin at ff_hot came back to 58.3 deg, and with those of gate_p and gate_n alone deleted (82 fF and 64 fF, much of it coupling to mid_top and mid_bot on neighbouring tracks and risers) to 56.0 deg. Each floorplan below was run on the stability bench, extracted buffer, signoff sim.
+- **Long output-gate wiring cost the write buffer 11 deg of margin.** The first floorplan kept the class-AB control in the bands of the input pairs, two bands from the output devices, and ran every net to one column of risers at the right. On the extracted buffer wbuf_pm_deg read 47.4 deg at ff_hot and 53.7 deg at tt, against 58.9 deg and 65.1 deg with every block from its schematic and the buffer's wire-load estimates deleted (stability bench, signoff sim). With every wiring capacitor of the buffer deleted from the extracted netlist the margin at ff_hot came back to 58.3 deg, and with those of gate_p and gate_n alone deleted (82 fF and 64 fF, much of it coupling to mid_top and mid_bot on neighbouring tracks and risers) to 56.0 deg. Each floorplan below was run on the stability bench, extracted buffer, signoff sim.
 
   .. list-table::
      :header-rows: 1
@@ -225,6 +261,11 @@ Layout
        - 626 fF
        - 53.2 deg
        - 60.0 deg
+     * - 4. as 3, with the output-gate risers moved away from stack_p, stack_n and ab_p, minimum-width tracks on the output gates and their gate tracks clear of the stack gates
+       - 22 fF, 18 fF
+       - 619 fF
+       - 53.7 deg
+       - 60.5 deg
 
-  Floorplan 3 is kept. Of the 5.7 deg still lost at ff_hot, the output gates account for 3.2 deg (56.4 deg with their wiring deleted).
+  Floorplan 4 is kept. The cell is 98.0 x 104.1 um (10202 um2). Of the 5.2 deg still lost at ff_hot, the output gates account for about 3 deg.
 - **Magic counts every gate area as wiring capacitance.** The kit's extraction rules give poly 87.4 aF/um2 to the substrate or well over every poly type, the transistor gates included, so each channel is counted again beside the model's own gate capacitance. A lone 4/16 um NMOS extracts with 8.6 fF from gate to substrate. Over the write buffer's 1720 um2 of gate this is about 150 fF of the 626 fF that pex reports, 65 fF of it between PB and VDD and 22 fF each on IN, FB and mid_bot. The extracted buffer is therefore somewhat slower than the silicon. We keep Magic's figures, and layout/extract.tcl is unchanged.

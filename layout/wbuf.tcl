@@ -178,7 +178,8 @@ proc tracks {} {
                 error "tracks of $net and $other meet near y = $y"
             }
         }
-        metal m2 [expr {$low - 0.3}] [expr {$y - 0.15}] [expr {$high + 0.3}] [expr {$y + 0.15}]
+        set half [expr {$net in {gate_p gate_n} ? 0.1 : 0.15}]
+        metal m2 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
     }
     foreach first $risers {
         lassign $first net x bottom top
@@ -266,7 +267,7 @@ row sg13_hv_pmos 4 4 1 $x $yD1 {xmsn ab_n PB VDD}
 # the output gates keep a track of space from the mirror branch.
 set sd [band $yD2 {OUT 2.4 top_l 2.4 top_r 3.3 VDD 1.5 gate_p 0.6 stack_p -0.3 lim_p -1.2
     gate_n -1.2 lim_sp -2.1 mid_top -2.1 mid_bot -2.7 ab_p -3.3}]
-set gates [band $yD2 {ab_p 2.9 gate_p 3.6 stack_p 4.2 PC 4.8}]
+set gates [band $yD2 {ab_p 2.9 gate_p 3.6 stack_p 4.8 PC 4.8}]
 set x [row sg13_hv_pmos 6 1 1 $xout $yD2 {dummy VDD xmpo_1 OUT gate_p lim_p xmpo_2 OUT gate_p lim_p
     xmsp1_1 stack_p stack_p lim_sp xmpo_3 OUT gate_p lim_p xmpo_4 OUT gate_p lim_p
     xmsp1_2 stack_p stack_p lim_sp xmpo_5 OUT gate_p lim_p xmpo_6 OUT gate_p lim_p dummy VDD}]
@@ -285,7 +286,7 @@ tap p VSS 0.3 68.0 [expr {$yD2 - 8.1}] 0.45
 
 set sd [band $yE1 {bot_r 1.8 bot_l 1.2 gate_p 0.6 OUT 0.6 VSS 0 gate_n -0.6 lim_n -0.6
     stack_n -1.2 ab_n -1.8 lim_sn -1.8 mid_top -2.4 ab_p -2.4 mid_bot -3.0}]
-set gates [band $yE1 {gate_n 1.6 ab_n 1.6 stack_n 2.2 NC 2.6 NB 2.8}]
+set gates [band $yE1 {gate_n 1.6 ab_n 1.6 NC 2.6 stack_n 2.8 NB 2.8}]
 row sg13_hv_nmos 2 4 1 [expr {$xout - 5.48}] $yE1 {xmsp ab_p NB VSS}
 row sg13_hv_nmos 2 1 1 $xout $yE1 {dummy VSS xmno_1 OUT gate_n lim_n
     xmno_2 OUT gate_n lim_n xmsn1_1 stack_n stack_n lim_sn xmno_3 OUT gate_n lim_n
@@ -357,11 +358,11 @@ riser lim_n 21.0 -1e9 $well
 riser lim_sp 22.2 $well 1e9
 riser lim_sn 22.2 -1e9 $well
 riser OUT 23.4 -1e9 1e9 $gap
+riser stack_p 31.1
+riser stack_n 31.1
 riser gate_p 32.9
-riser stack_p 33.5
-riser stack_n 33.5
-riser gate_n 34.1
-riser ab_p 34.7
+riser gate_n 34.4
+riser ab_p 35.9
 riser mid_top 44.0
 riser mid_bot 45.2
 riser ab_n 52.7
