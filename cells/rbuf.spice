@@ -44,23 +44,4 @@ xmno OUT gate_n VSS VSS sg13_hv_nmos w=12u l=1u     ; weak inversion at 1 uA, ab
 xccp OUT top_r cap_cmim w=27.1u l=27.1u             ; 1.1 pF, unity gain near 300 kHz at the rails
 xccn OUT bot_r cap_cmim w=27.1u l=27.1u             ; as xccp
 
-* WIRE LOADS
-xw1 tail_n VSS cparasitic c=3f
-xw2 tail_p VSS cparasitic c=3f
-xw3 top_l VSS cparasitic c=3f
-xw4 top_r VSS cparasitic c=3f
-xw5 bot_l VSS cparasitic c=3f
-xw6 bot_r VSS cparasitic c=3f
-xw7 mid_top VSS cparasitic c=2f
-xw8 mid_bot VSS cparasitic c=3f
-xw9 gate_p VSS cparasitic c=3f
-xw10 gate_n VSS cparasitic c=3f
-xw11 ab_p VSS cparasitic c=2f
-xw12 ab_n VSS cparasitic c=2f
-xw13 stack_p VSS cparasitic c=1f
-xw14 stack_n VSS cparasitic c=1f
-xw15 OUT VSS cparasitic c=5f
-xw16 IN VSS cparasitic c=2f
-xw17 FB VSS cparasitic c=3f
-
 .ends rbuf
