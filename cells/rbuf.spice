@@ -29,10 +29,10 @@ xmna gate_p ab_n gate_n VSS sg13_hv_nmos w=8u l=1u  ; about 0.4 uA, weak inversi
 * CLASS-AB BIAS STACKS
 xmsn ab_n PB VDD VDD sg13_hv_pmos w=4u l=4u         ; one PB unit
 xmsn2 ab_n ab_n stack_n VSS sg13_hv_nmos w=4u l=1u  ; replica of xmna
-xmsn1 stack_n stack_n VSS VSS sg13_hv_nmos w=4u l=1u ; a third of xmno, quiescent current about 1 uA
+xmsn1 stack_n stack_n VSS VSS sg13_hv_nmos w=3u l=1u ; a quarter of xmno, quiescent current about 1.3 uA
 xmsp ab_p NB VSS VSS sg13_hv_nmos w=2u l=4u         ; one NB unit
 xmsp2 ab_p ab_p stack_p VDD sg13_hv_pmos w=8u l=1u  ; replica of xmpa
-xmsp1 stack_p stack_p VDD VDD sg13_hv_pmos w=12u l=1u ; a third of xmpo
+xmsp1 stack_p stack_p VDD VDD sg13_hv_pmos w=9u l=1u ; a quarter of xmpo
 
 * OUTPUT STAGE
 xmpo OUT gate_p VDD VDD sg13_hv_pmos w=36u l=1u     ; weak inversion at 1 uA, about 20 uS
