@@ -116,6 +116,34 @@ Buffers
 
   The offset sigma fell from 1.49 mV to 1.25 mV, so the guarded droop rows, which follow it, were not rerun. The read-buffer margin at ff_hot is 45.3 deg with the guards closed, well under the 55 deg we would like before the buffers are drawn. The stage 1 skew of 0.98 ns is close to its limit, and it is the figure to watch when the driver is drawn.
 
+- **The drawn read buffer needed a larger output current for its guard margin.** With the layout of the entry on the read buffer's margin under Layout, rbuf_guard_pm read 44.82 deg at ff_hot. Taking each group of capacitors out of the extracted netlist in turn showed the output pole to be closer to the loop's unity gain than any wiring pole: with half of the stack's width the read-buffer loop bench at ff_hot gained 9.4 deg. We sized xmsn1 and xmsp1 at a quarter of the output devices instead of a third (3/1 um and 9/1 um), which raises the quiescent output current by a third, to about 1.3 uA. Each output device is drawn as four pieces around its single stack piece. Half the width would have added about 1.6 uA of supply current at ff_hot, close to the supply_current limit at tt.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure (signoff sim)
+       - schematic, stack a third
+       - schematic, stack a quarter
+       - extracted, stack a quarter
+     * - rbuf_guard_pm_deg, ff_hot
+       - 45.56 deg
+       - 51.15 deg
+       - 50.70 deg
+     * - rbuf_pm_deg, ff_hot
+       - 48.88 deg
+       - 53.57 deg
+       - 53.18 deg
+     * - rbuf_loop_pm (rbuf alone), ff_hot
+       - 49.01 deg
+       - 53.91 deg
+       - 53.54 deg
+     * - idd_ua, tt
+       - 8.40 uA (with wire loads)
+       - 8.72 uA
+       - 8.86 uA
+
+  The schematic columns have no wire loads, which the drawn cell no longer carries. The read-buffer offset and noise follow the input stage and did not move (offset sigma 1.25 mV, 0.71 mV and 1.10 mV at 0.2 V, 1.65 V and 3.1 V on the schematic, 30 samples at tt). vout_drop reads 263.8 mV to 267.8 mV at tt and ff_hot on the extracted cell.
+
 Bias
 ----
 
@@ -198,3 +226,6 @@ Layout
 - **VG's Metal2 pad left a notch.** The pad under VG's via stack was drawn 0.28 um tall, 10 nm less than the pads of the kit's via procedure, and DRC found two M2.b errors (signoff run signoff/sw3.toml). The pad is now 0.30 um tall.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.
+- **The TopMetal1 joint of the read buffer's compensation plates failed DRC.** The first cut joined the two top plates with a 2 um TopMetal1 strip in the 3.8 um gap between them, 0.4 um from the MIM edge of xccn and 0.6 um and 1.2 um from the two plates, and DRC found one MIM.e and two TM1.b errors (signoff run signoff/rbuf.toml). One TopMetal1 rectangle now fills the gap and overlaps both plates.
+- **A gate_n track of the read buffer stopped short of its column.** After the class-AB NMOS moved to N1, the gate_n track ended at x = 66.0 um, before the drain column of xmna_2 at 66.65 um. LVS then counted 14 NMOS against 13 and left gate_p and ab_n unmatched (signoff run signoff/rbuf.toml). The track now reaches 67.2 um.
+- **The extracted read buffer missed rbuf_guard_pm.** The first clean layout read 44.31 deg at ff_hot against 45.56 deg on the schematic without wire loads, and rbuf_pm_deg 47.76 deg against 48.88 deg (stability bench, signoff sim, rbuf extracted, pre_layout=1). The read-buffer loop bench at ff_hot lost 1.9 deg to the extracted capacitance (47.91 deg, and 49.84 deg with every capacitor taken out of the netlist). Taking each net's capacitors out in turn put the loss on gate_p (0.69 deg, 28 fF), gate_n (0.52 deg, 27 fF) and the two PMOS summing nodes (about 0.5 deg each), which ran on neighbouring tracks in three rows and coupled by 16.6 fF. The class-AB control pair now sits across the well edge in N1 and PL, the output NMOS in N3, and the summing nodes of each side never run on neighbouring tracks. Their coupling fell to 1.45 fF and the gate_p and gate_n risers to about half their length, which brought rbuf_guard_pm to 44.82 deg at ff_hot. The rest of the loss is spread over many nets. Part of it is the kit's Magic extraction counting the gate area of every transistor once more as poly over the substrate or well (87 aF/um2), which puts 7 fF of xmpo's gate on gate_p, 101 fF on mid_bot and 224 fF between PB and VDD. The margin was then recovered in the circuit (see the entry on the output current under Buffers).

@@ -379,7 +379,8 @@ riser OUT 83.5 7.6 44.7
 
 # COMPENSATION
 # Bottom plates on Metal5, top_r under xccp and bot_r under xccn, reached from
-# their tracks. The top plates join OUT in TopMetal1 across the gap.
+# their tracks. The top plates join OUT in TopMetal1 that fills the whole gap
+# between them, because a narrower strip there breaks MIM.e and TM1.b.
 cap xccn 86.0 10.5 27.1
 cap xccp 86.0 41.0 27.1
 climb 87.5 67.4 5
