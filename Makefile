@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots error-map datasheet-plots guard-record
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := sw3 tgref wbuf
+LAYOUTS := sw3 tgref wbuf rbuf
 
 # function bench at the typical corner, on the drawn switch
 sim: layout
@@ -37,9 +37,13 @@ signoff: build/venv/ready
 # turns that into build/pex/CELL.spice, the netlist that the benches simulate.
 layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/pex/%.spice)
 
+# A script that stops on an error writes no GDS, so an old one is removed first.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	test -s $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
 
 build/pex/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl
 	mkdir -p build/pex

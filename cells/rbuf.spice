@@ -29,10 +29,10 @@ xmna gate_p ab_n gate_n VSS sg13_hv_nmos w=8u l=1u  ; about 0.4 uA, weak inversi
 * CLASS-AB BIAS STACKS
 xmsn ab_n PB VDD VDD sg13_hv_pmos w=4u l=4u         ; one PB unit
 xmsn2 ab_n ab_n stack_n VSS sg13_hv_nmos w=4u l=1u  ; replica of xmna
-xmsn1 stack_n stack_n VSS VSS sg13_hv_nmos w=4u l=1u ; a third of xmno, quiescent current about 1 uA
+xmsn1 stack_n stack_n VSS VSS sg13_hv_nmos w=3u l=1u ; a quarter of xmno, quiescent current about 1.3 uA
 xmsp ab_p NB VSS VSS sg13_hv_nmos w=2u l=4u         ; one NB unit
 xmsp2 ab_p ab_p stack_p VDD sg13_hv_pmos w=8u l=1u  ; replica of xmpa
-xmsp1 stack_p stack_p VDD VDD sg13_hv_pmos w=12u l=1u ; a third of xmpo
+xmsp1 stack_p stack_p VDD VDD sg13_hv_pmos w=9u l=1u ; a quarter of xmpo
 
 * OUTPUT STAGE
 xmpo OUT gate_p VDD VDD sg13_hv_pmos w=36u l=1u     ; weak inversion at 1 uA, about 20 uS
@@ -43,24 +43,5 @@ xmno OUT gate_n VSS VSS sg13_hv_nmos w=12u l=1u     ; weak inversion at 1 uA, ab
 * capacitors of the same size on the gates gave about 20 deg less margin.
 xccp OUT top_r cap_cmim w=27.1u l=27.1u             ; 1.1 pF, unity gain near 300 kHz at the rails
 xccn OUT bot_r cap_cmim w=27.1u l=27.1u             ; as xccp
-
-* WIRE LOADS
-xw1 tail_n VSS cparasitic c=3f
-xw2 tail_p VSS cparasitic c=3f
-xw3 top_l VSS cparasitic c=3f
-xw4 top_r VSS cparasitic c=3f
-xw5 bot_l VSS cparasitic c=3f
-xw6 bot_r VSS cparasitic c=3f
-xw7 mid_top VSS cparasitic c=2f
-xw8 mid_bot VSS cparasitic c=3f
-xw9 gate_p VSS cparasitic c=3f
-xw10 gate_n VSS cparasitic c=3f
-xw11 ab_p VSS cparasitic c=2f
-xw12 ab_n VSS cparasitic c=2f
-xw13 stack_p VSS cparasitic c=1f
-xw14 stack_n VSS cparasitic c=1f
-xw15 OUT VSS cparasitic c=5f
-xw16 IN VSS cparasitic c=2f
-xw17 FB VSS cparasitic c=3f
 
 .ends rbuf

@@ -152,6 +152,34 @@ Buffers
 
   A faster chain makes the read buffer lag HOLD, so the bound cannot rise while vout_drop stays under 300 mV. Attempt 2 meets every row but gains only 1.2 us at tt for 0.42 uA, and it would redraw twelve devices, so the drawn sizes stand. The remaining levers are a clamp that keeps the output gates and bot_r off the rails while the bound holds, and a faster closing ramp of stage 1, both circuit changes that were not tried. In attempt 2 signoff judged no value of track_min at ff_hot (0.154 mV), because it took the figure for one printed without its unit's prefix.
 
+- **The drawn read buffer needed a larger output current for its guard margin.** With the layout of the entry on the read buffer's margin under Layout, rbuf_guard_pm read 44.82 deg at ff_hot. Taking each group of capacitors out of the extracted netlist in turn showed the output pole to be closer to the loop's unity gain than any wiring pole: with half of the stack's width the read-buffer loop bench at ff_hot gained 9.4 deg. We sized xmsn1 and xmsp1 at a quarter of the output devices instead of a third (3/1 um and 9/1 um), which raises the quiescent output current by a third, to about 1.3 uA. Each output device is drawn as four pieces around its single stack piece. Half the width would have added about 1.6 uA of supply current at ff_hot, close to the supply_current limit at tt.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - figure (signoff sim)
+       - schematic, stack a third
+       - schematic, stack a quarter
+       - extracted, stack a quarter
+     * - rbuf_guard_pm_deg, ff_hot
+       - 45.56 deg
+       - 51.15 deg
+       - 50.70 deg
+     * - rbuf_pm_deg, ff_hot
+       - 48.88 deg
+       - 53.57 deg
+       - 53.18 deg
+     * - rbuf_loop_pm (rbuf alone), ff_hot
+       - 49.01 deg
+       - 53.91 deg
+       - 53.54 deg
+     * - idd_ua, tt
+       - 8.40 uA (with wire loads)
+       - 8.72 uA
+       - 8.86 uA
+
+  The schematic columns have no wire loads, which the drawn cell no longer carries. The read-buffer offset and noise follow the input stage and did not move (offset sigma 1.25 mV, 0.71 mV and 1.10 mV at 0.2 V, 1.65 V and 3.1 V on the schematic, 30 samples at tt). vout_drop reads 263.8 mV to 267.8 mV at tt and ff_hot on the extracted cell.
+
 Bias
 ----
 
@@ -186,7 +214,7 @@ Model
 - **The inner nodes' start offsets are smaller in the model.** The transistor N2 steps by -1.39 mV on the opening edge at ff_hot, the model by -0.14 mV, because each stage's input-side charge is shared through the stages that are still closed, which the model leaves out. This is the most likely cause of the remaining +8.6 % at a stored VDD-0.2 V (ff_hot).
 - **The sw3 tables lost points near the ends of the range once the guards were drawn.** The model bench at 70 C stopped on "Transient op started" at every corner in the stage 1 table, at points with N1 near VDD and WIN far below it, and at tt in the stage 3 table on sweeps to -0.3 V. The same sweeps converged with the two guard PMOS left out of the deck, and neither a finer step, itl2 nor gminsteps cured them. The stage tables now run with abstol 1e-17 A, which moved the converged currents of the stage 1 table at tt by at most 0.09 fA (4.2 %), and PG and PGB come from sources of their own, as the other phases do. The model bench then passes at all five corners (agreement 0.082 to 0.208, rel_err 0.056 to 0.103).
 - **The error map at 37 C jumps between stored levels.** At ff_hot the model's droop after 1 s moves by up to 18.7 uV from one stored level to the next while the hold-phase input moves it by 2.6 uV at most (make error-map at ecb6cf1). At 37 C the N2 tub draws about 6 fA and stage 3 passes well under 1 fA, and we suspect that the bench tables do not resolve currents that small from one level to the next. The same run shows the model 2.5 to 15 times below the transistors after 100 ms at 37 C (0.21 uV to 0.47 uV against 1.17 uV to 3.20 uV), which the 50 uV floor of the agreement row hides. Neither cause has been tested, nothing is fixed, and the datasheet gives the 37 C map for the order of the droop only.
-- **The agreement row could not see a model of zero droop.** model_agreement divides each error by the larger of 25 % and 50 uV, and every washold point lies under 200 uV at 70 C, so at ss_cold, with nine points between 34.2 uV and 43.6 uV on the earlier extraction, a model that returned zero droop would have passed. The model bench now prints rel_err, the largest |model - transistors| / transistors of the k = 3 droop after 100 ms over the grid points where the transistors droop by more than 10 uV, with each point's error on its own line, and our own row model_relative holds it to 0.25. A grid with no such point fails the bench. The model bench at 70 C (signoff sim, extracted switch, pre_layout=1) reads 0.082 at ff_hot, at a stored VDD-0.2 V where the model is 8 % high, and 0.117 at ss_cold, at a stored 0.2 V where it is 12 % high.
+- **The agreement row could not see a model of zero droop.** model_agreement divides each error by the larger of 25 % and 50 uV, and every washold point lies under 200 uV at 70 C, so at ss_cold, with nine points between 34.2 uV and 43.6 uV on the earlier extraction, a model that returned zero droop would have passed. The model bench now prints rel_err, the largest \|model - transistors\| / transistors of the k = 3 droop after 100 ms over the grid points where the transistors droop by more than 10 uV, with each point's error on its own line, and our own row model_relative holds it to 0.25. A grid with no such point fails the bench. The model bench at 70 C (signoff sim, extracted switch, pre_layout=1) reads 0.082 at ff_hot, at a stored VDD-0.2 V where the model is 8 % high, and 0.117 at ss_cold, at a stored 0.2 V where it is 12 % high.
 - **The model bench stops at 37 C.** rel_err takes the worst relative error over the grid points whose transistor droop exceeds 10 uV, and at ff_hot and 37 C after 100 ms there is none, so the bench exits with "no grid point droops by more than 10 uV" after writing its tables (signoff sim at 5eddfc6). The guarded figures at 37 C in the datasheet were solved by hand from those tables. The bench now leaves rel_err out and prints the reason on a line of its own when no point passes the floor, and goes on to its other figures. model_relative is judged at 70 C, where every corner has points above the floor, so a missing rel_err there still fails the row (signoff sim of the model bench at tt and 37 C after the change: every other figure printed, rel_err not judged).
 
 Layout
@@ -234,6 +262,9 @@ Layout
 - **VG's Metal2 pad left a notch.** The pad under VG's via stack was drawn 0.28 um tall, 10 nm less than the pads of the kit's via procedure, and DRC found two M2.b errors (signoff run signoff/sw3.toml). The pad is now 0.30 um tall.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.
+- **The TopMetal1 joint of the read buffer's compensation plates failed DRC.** The first cut joined the two top plates with a 2 um TopMetal1 strip in the 3.8 um gap between them, 0.4 um from the MIM edge of xccn and 0.6 um and 1.2 um from the two plates, and DRC found one MIM.e and two TM1.b errors (signoff run signoff/rbuf.toml). One TopMetal1 rectangle now fills the gap and overlaps both plates.
+- **A gate_n track of the read buffer stopped short of its column.** After the class-AB NMOS moved to N1, the gate_n track ended at x = 66.0 um, before the drain column of xmna_2 at 66.65 um. LVS then counted 14 NMOS against 13 and left gate_p and ab_n unmatched (signoff run signoff/rbuf.toml). The track now reaches 67.2 um.
+- **The extracted read buffer missed rbuf_guard_pm.** The first clean layout read 44.31 deg at ff_hot against 45.56 deg on the schematic without wire loads, and rbuf_pm_deg 47.76 deg against 48.88 deg (stability bench, signoff sim, rbuf extracted, pre_layout=1). The read-buffer loop bench at ff_hot lost 1.9 deg to the extracted capacitance (47.91 deg, and 49.84 deg with every capacitor taken out of the netlist). Taking each net's capacitors out in turn put the loss on gate_p (0.69 deg, 28 fF), gate_n (0.52 deg, 27 fF) and the two PMOS summing nodes (about 0.5 deg each), which ran on neighbouring tracks in three rows and coupled by 16.6 fF. The class-AB control pair now sits across the well edge in N1 and PL, the output NMOS in N3, and the summing nodes of each side never run on neighbouring tracks. Their coupling fell to 1.45 fF and the gate_p and gate_n risers to about half their length, which brought rbuf_guard_pm to 44.82 deg at ff_hot. The rest of the loss is spread over many nets. Part of it is the kit's Magic extraction counting the gate area of every transistor once more as poly over the substrate or well (87 aF/um2), which puts 7 fF of xmpo's gate on gate_p, 101 fF on mid_bot and 224 fF between PB and VDD. The margin was then recovered in the circuit (see the entry on the output current under Buffers).
 - **The class-AB rows of the write buffer lay more than 20 um from a well tie.** The first wbuf layout with a matching LVS had n-taps only above the PMOS mirror and below the PMOS input pair, and DRC found 17 LU.a errors on the class-AB rows between them (signoff run signoff/wbuf.toml). A third tap row now lies between the PMOS mirror and the input pair.
 - **A dummy's tie left a Metal1 notch over its rail via.** In the PMOS output row the VDD track lay 0.14 um below the Metal1 that ties each dummy's gate, source and drain, and DRC found two M1.b errors (signoff run signoff/wbuf.toml). The tie now reaches down over the via wherever the rail's track lies that close.
 - **Long output-gate wiring cost the write buffer 11 deg of margin.** The first floorplan kept the class-AB control in the bands of the input pairs, two bands from the output devices, and ran every net to one column of risers at the right. On the extracted buffer wbuf_pm_deg read 47.4 deg at ff_hot and 53.7 deg at tt, against 58.9 deg and 65.1 deg with every block from its schematic and the buffer's wire-load estimates deleted (stability bench, signoff sim). With every wiring capacitor of the buffer deleted from the extracted netlist the margin at ff_hot came back to 58.3 deg, and with those of gate_p and gate_n alone deleted (82 fF and 64 fF, much of it coupling to mid_top and mid_bot on neighbouring tracks and risers) to 56.0 deg. Each floorplan below was run on the stability bench, extracted buffer, signoff sim.
