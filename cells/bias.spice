@@ -10,10 +10,6 @@ XMN2C PB NB RS VSS sg13_hv_nmos w=2u l=4u
 XMN2D PB NB RS VSS sg13_hv_nmos w=2u l=4u
 XR1 RS RM VSS rppd w=0.5u l=255u              ; 2 x 510 squares set IU = 250 nA at tt
 XR2 RM VSS VSS rppd w=0.5u l=255u
-XCRS RS VSS cparasitic c=20f                  ; long resistor route
-XCRM RM VSS cparasitic c=10f
-XCPB PB VSS cparasitic c=5f
-XCNB NB VSS cparasitic c=5f
 
 * NC RAIL
 * A self-cascode at IU/2 and the cascode unit's current density. The long device works
@@ -21,15 +17,11 @@ XCNB NB VSS cparasitic c=5f
 XMP3 NC PB VDD VDD sg13_hv_pmos w=2u l=4u     ; half PB unit, IU/2
 XMN3 NC NC NX VSS sg13_hv_nmos w=1u l=1u      ; half NC unit, tracks the cascode's Vgs
 XMN4 NX NC VSS VSS sg13_hv_nmos w=0.45u l=30u ; sets 0.2 V to 0.26 V of mirror margin over corners
-XCNC NC VSS cparasitic c=5f
-XCNX NX VSS cparasitic c=2f
 
 * PC RAIL
 XMN5 PC NB VSS VSS sg13_hv_nmos w=1u l=4u     ; half NB unit, IU/2
 XMP5 PC PC PX VDD sg13_hv_pmos w=2u l=1u      ; half PC unit
 XMP6 PX PC VDD VDD sg13_hv_pmos w=0.45u l=16u ; sets 0.2 V to 0.3 V of mirror margin over corners
-XCPC PC VSS cparasitic c=5f
-XCPX PX VSS cparasitic c=2f
 
 * START-UP
 * SU follows VDD up through XCS and is held there only by the leakage of XMS4, so XMS1
@@ -40,6 +32,4 @@ XMS2 SU NB SM VSS sg13_hv_nmos w=0.45u l=4u   ; sense, stacked to cut its leakag
 XMS3 SM NB VSS VSS sg13_hv_nmos w=0.45u l=4u
 XMS4 SU VDD VDD VDD sg13_hv_pmos w=4u l=0.45u ; off, wide and short so its leakage wins in the zero state
 XCS SU VDD cap_cmim w=8u l=8u                 ; 0.1 pF, holds SU up during a 1 us ramp
-XCSU SU VSS cparasitic c=3f
-XCSM SM VSS cparasitic c=1f
 .ends bias

@@ -300,3 +300,6 @@ Layout
 
   Floorplan 4 is kept. The cell is 98.0 x 104.1 um (10202 um2). Of the 5.2 deg still lost at ff_hot, the output gates account for about 3 deg.
 - **Magic counts every gate area as wiring capacitance.** The kit's extraction rules give poly 87.4 aF/um2 to the substrate or well over every poly type, the transistor gates included, so each channel is counted again beside the model's own gate capacitance. A lone 4/16 um NMOS extracts with 8.6 fF from gate to substrate. Over the write buffer's 1720 um2 of gate this is about 150 fF of the 626 fF that pex reports, 65 fF of it between PB and VDD and 22 fF each on IN, FB and mid_bot. The extracted buffer is therefore somewhat slower than the silicon. We keep Magic's figures, and layout/extract.tcl is unchanged.
+- **The generated rppd came back from the GDS as no resistor.** A lone snake rppd of 25 fingers, written to GDS and extracted flat as layout/extract.tcl does, gave no resistor at all, only its two contact nodes. Magic writes no EXTBlock (111/0), and its GDS reader forms the resistor body from EXTBlock and the body layers within one cell, so a mask hint in the top cell did not help. With the hint inside the resistor's cell the body was read, but as a short of each end onto itself, because the generator leaves the poly between the last finger and its contact undrawn (0.13 um). layout/bias.tcl now adds both, the poly and an EXTBlock hint 0.18 um around the poly, to the generated cell. Magic then extracts each resistor as l = 254.92 um and w = 0.5 um, against 255 um in the schematic and in the generator's count of one square a bend.
+- **A second rppd with the same parameters was drawn into the first.** In the first cut of layout/bias.tcl, xr2 was generated with the parameters of xr1, and the generator drew it into the cell of xr1 again, so the extracted bias held three resistors and each of the two instances carried both (make layout). Both resistors are now instances of the one generated cell.
+- **The far gate contact of xms4 was short of the Metal1 area rule.** The contact Metal1 of the 0.45 um start-up PMOS is 0.41 x 0.16 um, and DRC found one M1.d error (signoff run signoff/bias.toml). Its Metal1 is lengthened to 0.36 um.
