@@ -158,8 +158,12 @@ proc pin {name layer x y} {
 
 # A snake rppd of 0.5 um with its lower left corner at x y. Every resistor
 # is an instance of the one generated cell, because a second generation with
-# the same parameters draws into that cell again.
+# the same parameters draws into that cell again. An odd finger count puts
+# the far end at the top right, where mend expects it.
 proc resistor {name x y fingers length} {
+    if {$fingers % 2 == 0} {
+        error "resistor $name needs an odd finger count"
+    }
     if {![info exists ::resistor]} {
         box 0 0 0 0
         magic::gencell sg13g2::rppd $name w 0.5 l $length nx $fingers snake 1 bar 0 guard 0
@@ -181,15 +185,11 @@ proc resistor {name x y fingers length} {
 # end undrawn, and writes no EXTBlock, without which Magic reads no resistor
 # body back from the GDS. Both are added once to the generated cell, after
 # every instance of it is placed.
-proc mend {fingers} {
+proc mend {} {
     load $::resistor
     select top cell
     lassign [box values] x1 y1 x2 y2
-    if {$fingers % 2} {
-        box [expr {$x2 - 0.5}] [expr {$y2 - 0.43}] $x2 $y2
-    } else {
-        box [expr {$x2 - 0.5}] $y1 $x2 [expr {$y1 + 0.43}]
-    }
+    box [expr {$x2 - 0.5}] [expr {$y2 - 0.43}] $x2 $y2
     paint poly
     property MASKHINTS_EXTBLOCK "[expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]"
     load bias
@@ -250,11 +250,11 @@ row 39.0 $yp2 -1 0.8 [list \
 metal m1 59.32 24.34 59.73 24.7
 
 # RESISTORS
-# 25 fingers of 9.72 um and 24 bends of one square each make the 510 squares
-# of the schematic in the generator's count.
+# 25 fingers of 9.72 um with 24 bends, which Magic extracts as 254.92 um
+# against the schematic's 255 um.
 resistor xr1 1.0 -8.6 25 9.72
 resistor xr2 27.0 -8.6 25 9.72
-mend 25
+mend
 
 # SUBSTRATE AND WELL TIES
 tap p 0.5 54.0 4.0

@@ -122,6 +122,29 @@ proc extract_cell {cell root} {
     ext2spice cthresh 0
     ext2spice -o $cell.spice $cell
 
+    # RESISTOR BODIES
+    # The kit's rppd model carries the capacitance of its body, so Magic's
+    # capacitors on each body node are dropped. No device terminal reaches
+    # that node, which would leave it floating in the operating point.
+    set bodies {}
+    foreach line [split [contents $cell.ext] \n] {
+        if {[regexp {^device rsubckt rppd \S+ \S+ \S+ \S+ \S+ \S+ "[^"]+" "([^"]+)"} $line -> body]} {
+            lappend bodies $body
+        }
+    }
+    if {[llength $bodies] > 0} {
+        set kept {}
+        foreach line [split [contents $cell.spice] \n] {
+            if {![regexp {^C\S+ (\S+) (\S+) } $line -> first second]
+                    || ($first ni $bodies && $second ni $bodies)} {
+                lappend kept $line
+            }
+        }
+        set file [open $cell.spice w]
+        puts -nonewline $file [join $kept \n]
+        close $file
+    }
+
     # The kit's default overlap on every device. pre_layout=0 shortens the HV PMOS overlap
     # from 34.7 nm to 10.7 nm, and PSP scales GIDL with it, which would make the drawn
     # switch leak about 3 times less than the silicon. The HV NMOS card has GIDL off, and
