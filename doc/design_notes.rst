@@ -303,5 +303,5 @@ Layout
 - **The generated rppd came back from the GDS as no resistor.** A lone snake rppd of 25 fingers, written to GDS and extracted flat as layout/extract.tcl does, gave no resistor at all, only its two contact nodes. Magic writes no EXTBlock (111/0), and its GDS reader forms the resistor body from EXTBlock and the body layers within one cell, so a mask hint in the top cell did not help. With the hint inside the resistor's cell the body was read, but as a short of each end onto itself, because the generator leaves the poly between the last finger and its contact undrawn (0.13 um). layout/bias.tcl now adds both, the poly and an EXTBlock hint 0.18 um around the poly, to the generated cell. Magic then extracts each resistor as l = 254.92 um and w = 0.5 um, against 255 um in the schematic and in the generator's count of one square a bend.
 - **A second rppd with the same parameters was drawn into the first.** In the first cut of layout/bias.tcl, xr2 was generated with the parameters of xr1, and the generator drew it into the cell of xr1 again, so the extracted bias held three resistors and each of the two instances carried both (make layout). Both resistors are now instances of the one generated cell.
 - **The far gate contact of xms4 was short of the Metal1 area rule.** The contact Metal1 of the 0.45 um start-up PMOS is 0.41 x 0.16 um, and DRC found one M1.d error (signoff run signoff/bias.toml). Its Metal1 is lengthened to 0.36 um.
-- **The resistor bodies floated in the operating point.** Magic writes each rppd body as a node of its own with about 23 fF to the substrate, and no device terminal reaches it. The block bench (signoff run signoff/bias.toml) and the startup bench at tt on the extracted bias reported a singular matrix at the body node, and ngspice reached its operating point only by the transient fallback. The kit's rppd model carries the body capacitance itself, so layout/extract.tcl now drops every capacitor on an rppd body node. The pex figure of the bias fell from 150.0 fF to 103.4 fF, and the block bench converges directly.
+- **The resistor bodies floated in the operating point.** Magic writes each rppd body as a node of its own with about 23 fF to the substrate, and no device terminal reaches it. The block bench (signoff run signoff/bias.toml) and the startup bench at tt on the extracted bias reported a singular matrix at the body node, and ngspice reached its operating point only by the transient fallback. The kit's rppd model carries the body capacitance itself, so layout/extract.tcl now drops every capacitor on an rppd body node. The pex figure of the bias fell from 150.0 fF to 103.4 fF, and the block bench converges directly. The fallback had also moved the function bench: err_mv at tt read 0.626 mV with the floating bodies and 0.3485 mV after the fix, against 0.348 mV with the bias from its schematic (signoff sim, the other drawn blocks extracted).
 - **The kit's model counts a bend as two squares, Magic and the sign-off as one.** The rppd model takes 2 w / kappa + ps of length for each bend (1.03 um here), and the generator and Magic count about 0.5 um. Drawn to the model's count (fingers of 9.215 um), the resistors extracted as 248.2 um each and LVS failed against 255 um, because signoff holds the series length within 1 % (signoff run signoff/bias.toml). The fingers are 9.72 um again, and Magic's 254.92 um is simulated. If the model's count holds for this bend, each resistor is about 267.6 um, 5 % more, and IU about 5 % lower than simulated (near 240 nA at tt). This is not resolved.
