@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots error-map datasheet-plots guard-record
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := sw3 tgref wbuf rbuf
+LAYOUTS := sw3 tgref wbuf rbuf drv
 
 # function bench at the typical corner, on the drawn switch
 sim: layout

@@ -1,7 +1,6 @@
 .subckt drvinv VDD VSS A Y
 XMP Y A VDD VDD sg13_hv_pmos w=1u l=0.45u      ; twice the NMOS, threshold near VDD/2
 XMN Y A VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XCY Y VSS cparasitic c=2f
 .ends drvinv
 
 .subckt drvdelay VDD VSS A Y
@@ -12,9 +11,6 @@ XC RC VSS cap_cmim w=18u l=18u              ; 0.5 pF, t_d = 20 ns at tt
 XI2 VDD VSS RC RS drvinv
 XI3 VDD VSS RS RSB drvinv                   ; sharpens the RC edge
 XI4 VDD VSS RSB Y drvinv
-XCRIN RIN VSS cparasitic c=3f
-XCRM RM VSS cparasitic c=3f
-XCRC RC VSS cparasitic c=3f
 .ends drvdelay
 
 * The always-on transmission gate in the PB path matches the inverter in the P path,
@@ -29,10 +25,6 @@ XMBP PB B VDD VDD sg13_hv_pmos w=0.87u l=0.6u
 XMBN PB B VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 XCP P VSS cap_cmim w=6u l=6u                ; 55 fF swamps the switch gates, edges do not follow sw3
 XCB PB VSS cap_cmim w=6u l=6u
-XCA A VSS cparasitic c=2f
-XCBW B VSS cparasitic c=2f
-XCPW P VSS cparasitic c=5f                  ; route to the switch
-XCBWW PB VSS cparasitic c=5f
 .ends drvphase
 
 * Stage 1 closes on a linear ramp of about 18 us, set by a mirror of the bias current into
@@ -56,12 +48,6 @@ XMNW PB B NS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMNS NS NBIAS VSS VSS sg13_hv_nmos w=0.7u l=4u  ; 0.35 IU
 XCP P VSS cap_cmim w=20u l=20u                  ; 0.6 pF
 XCB PB VSS cap_cmim w=20u l=20u
-XCA A VSS cparasitic c=2f
-XCBW B VSS cparasitic c=2f
-XCPW P VSS cparasitic c=5f
-XCBWW PB VSS cparasitic c=5f
-XCPS PS VSS cparasitic c=1f
-XCNS NS VSS cparasitic c=1f
 .ends drvphase1
 
 * G follows GD while both S0 and D0 are low, and is low otherwise. Pass gates
@@ -79,8 +65,6 @@ XIH VDD VSS H HB drvinv
 XTGN GD HB G VSS sg13_hv_nmos w=0.5u l=0.45u
 XTGP GD H G VDD sg13_hv_pmos w=1u l=0.45u
 XMNG G H VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XCH H VSS cparasitic c=2f
-XCG G VSS cparasitic c=2f
 .ends drvguard
 
 .subckt drv VDD VSS NB PB SAMPLE GUARD P1 P1B P2 P2B P3 P3B PG PGB
@@ -90,8 +74,6 @@ XIN1 VDD VSS SAMPLE SB drvinv
 XIN2 VDD VSS SB S0 drvinv
 XING1 VDD VSS GUARD GB drvinv
 XING2 VDD VSS GB GD drvinv
-XCSAMPLE SAMPLE VSS cparasitic c=5f
-XCGUARD GUARD VSS cparasitic c=5f
 
 * STAGE DELAYS
 * The chain starts one delay after SAMPLE, so that on the track edge the guard
