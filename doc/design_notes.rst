@@ -300,3 +300,7 @@ Layout
 
   Floorplan 4 is kept. The cell is 98.0 x 104.1 um (10202 um2). Of the 5.2 deg still lost at ff_hot, the output gates account for about 3 deg.
 - **Magic counts every gate area as wiring capacitance.** The kit's extraction rules give poly 87.4 aF/um2 to the substrate or well over every poly type, the transistor gates included, so each channel is counted again beside the model's own gate capacitance. A lone 4/16 um NMOS extracts with 8.6 fF from gate to substrate. Over the write buffer's 1720 um2 of gate this is about 150 fF of the 626 fF that pex reports, 65 fF of it between PB and VDD and 22 fF each on IN, FB and mid_bot. The extracted buffer is therefore somewhat slower than the silicon. We keep Magic's figures, and layout/extract.tcl is unchanged.
+- **The driver's resistors were missing from its extraction.** Magic writes rppd without EXTBlock, and its GDS reader finds a poly resistor only under EXTBlock, so the first extraction of drv held the capacitors and transistors but no rppd (make layout). A mask hint on the top cell, one rectangle for each of the eight resistors, came out as a single rectangle over the first one. The hint now sits on the resistors' own cell, 0.18 um around the poly, and all eight resistors are extracted and match LVS.
+- **Risers drawn before the devices of their slice left gates open.** Each riser of layout/drv.tcl joins the tracks of its net that exist when it is drawn. In the phase slices the risers of VDD, VSS, the transmission-gate node B and the input D stood before the devices that they serve, and pex found the gates of XTN, XTP, XMBN and XMBP on nets of their own ("port VDD lacks 3 sg13_hv_nmos gate", signoff run signoff/drv.toml). The script now plans every riser and draws them all once every device is placed.
+- **The first driver layout had three kinds of DRC error.** The NWell reached only 0.53 um past the ends of the n-tap strip (two NW.e1), risers on a single track were shorter than the Metal3 minimum area (nine M3.d), and the VSS riser of the resistors stood 0.13 um from a rail riser on the tap track (one V2.b), all in signoff run signoff/drv.toml. The NWell now reaches 0.8 um past the taps, every riser is at least 0.5 um long, and the resistors' VSS riser takes the line of the nearest rail riser.
+- **The resistor bodies were floating nodes.** Magic gives the body of each rppd a node of its own, which only capacitors reach (8 fF each to VSS). On the extracted driver the drv bench at tt found a singular matrix there, dynamic gmin stepping failed, and open_edge_min read -30798 ns (signoff sim on a local configuration with drv extracted). layout/extract.tcl now splits every capacitor on a body in halves onto the resistor's two ends and stops when a body node is left. The other cells have no resistor and their netlists are unchanged.

@@ -76,6 +76,50 @@ proc measure_dummies {cell terminals} {
     return $count
 }
 
+# Magic gives the body of each poly resistor a node of its own, which only
+# capacitors reach, so the operating point finds a singular matrix there. Each
+# capacitor on a body is split in halves onto the resistor's two ends. Returns
+# the count of bodies.
+proc split_bodies {cell} {
+    set ends [dict create]
+    foreach line [split [contents $cell.ext] \n] {
+        if {[regexp {^device rsubckt \S+ .* "[^"]+" "([^"]+)" \S+ \S+ "([^"]+)" \S+ \S+ "([^"]+)" } $line -> body first second]} {
+            dict set ends [string map {[ _ ] _} $body] [list $first $second]
+        }
+    }
+    set lines {}
+    foreach line [split [contents $cell.spice] \n] {
+        if {[regexp {^(C\S+) (\S+) (\S+) ([0-9.eE+-]+)([a-z]*)$} $line -> name a b value unit]} {
+            set sides {}
+            foreach node [list $a $b] {
+                lappend sides [expr {[dict exists $ends $node] ? [dict get $ends $node] : [list $node]}]
+            }
+            if {[llength [lindex $sides 0]] > 1 || [llength [lindex $sides 1]] > 1} {
+                set share [expr {$value / ([llength [lindex $sides 0]] * [llength [lindex $sides 1]])}]
+                set index 0
+                foreach x [lindex $sides 0] {
+                    foreach y [lindex $sides 1] {
+                        if {$x ne $y} { lappend lines "${name}_[incr index] $x $y [format %g $share]$unit" }
+                    }
+                }
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    foreach line $lines {
+        foreach node [dict keys $ends] {
+            if {[string first $node $line] >= 0} {
+                error "the body node $node of a resistor is left in $cell.spice"
+            }
+        }
+    }
+    set file [open $cell.spice w]
+    puts -nonewline $file [join $lines \n]
+    close $file
+    return [dict size $ends]
+}
+
 proc extract_cell {cell root} {
     gds read $root/build/gds/$cell.gds
     cellname rename $cell ${cell}_drawn
@@ -121,6 +165,7 @@ proc extract_cell {cell root} {
     ext2spice subcircuit top on
     ext2spice cthresh 0
     ext2spice -o $cell.spice $cell
+    puts "resistor bodies split onto their ends: [split_bodies $cell]"
 
     # The kit's default overlap on every device. pre_layout=0 shortens the HV PMOS overlap
     # from 34.7 nm to 10.7 nm, and PSP scales GIDL with it, which would make the drawn

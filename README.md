@@ -104,13 +104,13 @@ The open items, with their reasons, are listed in signoff/pending.
 
 The project needs these tools on the machine: ngspice and Magic with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 with venv and pip, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-On a fresh clone two commands set everything up. `make sim` draws and extracts sw3, tgref, wbuf and rbuf, then runs the function bench at tt. `make test` creates build/venv with pytest, klayout, numpy, scipy and matplotlib when it is missing, then runs pytest and the whole sign-off.
+On a fresh clone two commands set everything up. `make sim` draws and extracts sw3, tgref, wbuf, rbuf and drv, then runs the function bench at tt. `make test` creates build/venv with pytest, klayout, numpy, scipy and matplotlib when it is missing, then runs pytest and the whole sign-off.
 
 | command | what it does |
 |---|---|
 | `make sim` | draws the layouts if needed, then the function bench at the typical corner, printing its figures |
 | `make test` | creates build/venv if needed, pytest on the project's scripts, then `signoff run` whole on each configuration in signoff/ (the test command that CI calls) |
-| `make layout` | draws sw3, tgref, wbuf and rbuf with Magic from layout/sw3.tcl, layout/tgref.tcl, layout/wbuf.tcl and layout/rbuf.tcl into build/gds, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
+| `make layout` | draws sw3, tgref, wbuf, rbuf and drv with Magic from layout/sw3.tcl, layout/tgref.tcl, layout/wbuf.tcl, layout/rbuf.tcl and layout/drv.tcl into build/gds, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
 | `make plots` | writes doc/plots/sw3_layout.png and doc/plots/tgref_layout.png from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
 | `make decks` | writes benches/droop.sp, benches/droop1s.sp, benches/longhold.sp and the guarded benches/gdroop.sp and benches/gdroop1s.sp from benches/gen_droop.py |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges from benches/crossings.toml, outside CI, and records every figure in doc/records/crossings.txt |
@@ -126,9 +126,9 @@ On a fresh clone two commands set everything up. `make sim` draws and extracts s
 | folder | contains |
 |---|---|
 | cells | one hand-written subcircuit a file: bias, wbuf, rbuf, sw3, sw3tubs (the tub junctions), drv, the top cell washold, and the comparison cells tgref and tghold |
-| layout | the Magic scripts that draw sw3, tgref, wbuf and rbuf and that extract them, and our own rule script for LU.b and the wide-line spacing |
+| layout | the Magic scripts that draw sw3, tgref, wbuf, rbuf and drv and that extract them, and our own rule script for LU.b and the wide-line spacing |
 | benches | plain ngspice decks, one a bench, the scripts that write or rerun some of them, and the model's command bench (model_bench.py) with its block decks in benches/model |
 | model | the Python droop model of the switch (washold_model.py), the 1 s error map and the datasheet's plots |
-| signoff | the locked limits, the configuration of the whole IP (washold.toml), one configuration for each drawn block (sw3.toml, tgref.toml, wbuf.toml, rbuf.toml) and the pending list |
+| signoff | the locked limits, the configuration of the whole IP (washold.toml), one configuration for each drawn block (sw3.toml, tgref.toml, wbuf.toml, rbuf.toml, drv.toml) and the pending list |
 | tests | pytest for the project's scripts, tests/cases for inputs we write, tests/faults for the planted faults |
 | doc | the datasheet, design review, design notes, recorded runs and plots |
