@@ -334,7 +334,8 @@ set x [expr {$x + 5.1}]
 # STAGE 1 PAIR
 # The P1 branch is on the left, the P1B branch on the right, each with its
 # output riser at its own end. The ramp nodes PS and NS stay on one track
-# each, inside the pair.
+# each, inside the pair. XTN sits beside the B riser, so that the long track
+# to it is on D1, ahead of the split, and B carries no more wiring than A.
 rails $x
 set x [expr {$x + 0.6}]
 set slice xph1
@@ -350,14 +351,15 @@ riser PB [expr {$x + 0.3}]
 riser xph1_a [expr {$x + 0.9}]
 riser VSS [expr {$x + 1.5}] [list $vss_rail]
 set x [expr {$x + 2.1}]
-set x [pair $x {xph1_xiap_1 1.5 0.45 xph1_a D1 VDD} {xph1_xtn 2.5 0.45 D1 VDD xph1_b}]
+set x [pair $x {xph1_xiap_1 1.5 0.45 xph1_a D1 VDD} {}]
 set x [pair $x {xph1_xiap_2 1.5 0.45 xph1_a D1 VDD} {}]
 riser D1 [expr {$x + 0.3}] [list [dict get $bus D1]]
 riser VDD [expr {$x + 0.9}] [list $vdd_rail]
 set x [expr {$x + 1.5}]
-foreach piece {1 2 3 4 5} {
+foreach piece {1 2 3 4} {
     set x [pair $x [list xph1_xtp_$piece 1.25 0.45 D1 VSS xph1_b] {}]
 }
+set x [pair $x {xph1_xtp_5 1.25 0.45 D1 VSS xph1_b} {xph1_xtn 2.5 0.45 D1 VDD xph1_b}]
 riser xph1_b [expr {$x + 0.3}]
 set x [expr {$x + 0.9}]
 set x [pair $x {xph1_xmbp_1 1.6 0.45 P1B xph1_b VDD} {xph1_xmnw 0.5 0.45 P1B xph1_b xph1_ns}]
