@@ -180,7 +180,7 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# Capacitor with its lower left corner at x y; returns its outline.
+# Capacitor with its lower left corner at x y. Returns its outline.
 proc cap {name x y size} {
     box $x $y $x $y
     magic::gencell sg13g2::cap_cmim $name w $size l $size
@@ -221,8 +221,9 @@ drc off
 # and the phase pairs of stages 1, 2, 3 and the guard. Under each band lie
 # its drain and source tracks, above it its gate tracks. The buses between
 # slices run under the NMOS band, away from the phase outputs, which leave
-# upward to the top edge. Below the strip lie the resistors, the phase
-# capacitors under their pairs and the delay capacitors under those.
+# upward to the top edge. G, the input of the guard pair, takes the lowest
+# bus. Below the strip lie the resistors, the phase capacitors under their
+# pairs and the delay capacitors under those.
 set yn 0.0
 set yp 8.0
 set top 15.0
