@@ -304,3 +304,4 @@ Layout
 - **Risers drawn before the devices of their slice left gates open.** Each riser of layout/drv.tcl joins the tracks of its net that exist when it is drawn. In the phase slices the risers of VDD, VSS, the transmission-gate node B and the input D stood before the devices that they serve, and pex found the gates of XTN, XTP, XMBN and XMBP on nets of their own ("port VDD lacks 3 sg13_hv_nmos gate", signoff run signoff/drv.toml). The script now plans every riser and draws them all once every device is placed.
 - **The first driver layout had three kinds of DRC error.** The NWell reached only 0.53 um past the ends of the n-tap strip (two NW.e1), risers on a single track were shorter than the Metal3 minimum area (nine M3.d), and the VSS riser of the resistors stood 0.13 um from a rail riser on the tap track (one V2.b), all in signoff run signoff/drv.toml. The NWell now reaches 0.8 um past the taps, every riser is at least 0.5 um long, and the resistors' VSS riser takes the line of the nearest rail riser.
 - **The resistor bodies were floating nodes.** Magic gives the body of each rppd a node of its own, which only capacitors reach (8 fF each to VSS). On the extracted driver the drv bench at tt found a singular matrix there, dynamic gmin stepping failed, and open_edge_min read -30798 ns (signoff sim on a local configuration with drv extracted). layout/extract.tcl now splits every capacitor on a body in halves onto the resistor's two ends and stops when a body node is left. The other cells have no resistor and their netlists are unchanged.
+- **Stage 1's B node carried the long track to XTN.** XTN first stood at the left of the stage 1 pair, under XIAP, and its source track ran 12 um to the B riser, so B carried 9.9 fF of wiring against 7.3 fF on A. The driver alone skewed by 0.54 ns at ss_cold against 0.07 ns on the schematic (drv alone bench, signoff sim, extracted), because the transmission gate that drives B is weakest there. XTN now sits under the last XTP piece beside the B riser, the long track is on D1 ahead of the split, and B carries 8.8 fF. The skew of the driver alone is 0.096 ns to 0.123 ns over tt, ss_cold and ff_hot (signoff run signoff/drv.toml, which also had the resistor bodies split by then).
