@@ -303,5 +303,10 @@ Layout
 - **The generated rppd came back from the GDS as no resistor.** A lone snake rppd of 25 fingers, written to GDS and extracted flat as layout/extract.tcl does, gave no resistor at all, only its two contact nodes. Magic writes no EXTBlock (111/0), and its GDS reader forms the resistor body from EXTBlock and the body layers within one cell, so a mask hint in the top cell did not help. With the hint inside the resistor's cell the body was read, but as a short of each end onto itself, because the generator leaves the poly between the last finger and its contact undrawn (0.13 um). layout/bias.tcl now adds both, the poly and an EXTBlock hint 0.18 um around the poly, to the generated cell. Magic then extracts each resistor as l = 254.92 um and w = 0.5 um, against 255 um in the schematic and in the generator's count of one square a bend.
 - **A second rppd with the same parameters was drawn into the first.** In the first cut of layout/bias.tcl, xr2 was generated with the parameters of xr1, and the generator drew it into the cell of xr1 again, so the extracted bias held three resistors and each of the two instances carried both (make layout). Both resistors are now instances of the one generated cell.
 - **The far gate contact of xms4 was short of the Metal1 area rule.** The contact Metal1 of the 0.45 um start-up PMOS is 0.41 x 0.16 um, and DRC found one M1.d error (signoff run signoff/bias.toml). Its Metal1 is lengthened to 0.36 um.
-- **The resistor bodies floated in the operating point.** Magic writes each rppd body as a node of its own with about 23 fF to the substrate, and no device terminal reaches it. The block bench (signoff run signoff/bias.toml) and the startup bench at tt on the extracted bias reported a singular matrix at the body node, and ngspice reached its operating point only by the transient fallback. The kit's rppd model carries the body capacitance itself, so layout/extract.tcl now drops every capacitor on an rppd body node. The pex figure of the bias fell from 150.0 fF to 103.4 fF, and the block bench converges directly. The fallback had also moved the function bench: err_mv at tt read 0.626 mV with the floating bodies and 0.3485 mV after the fix, against 0.348 mV with the bias from its schematic (signoff sim, the other drawn blocks extracted).
+- **The resistor bodies floated in the operating point.** Magic writes each rppd body as a node of its own with about 23 fF to the substrate, and no device terminal reaches it. The block bench (signoff run signoff/bias.toml) and the startup bench at tt on the extracted bias reported a singular matrix at the body node, and ngspice reached its operating point only by the transient fallback. The kit's rppd model carries the body capacitance itself, so layout/extract.tcl now drops every capacitor from an rppd body node to VSS (and moves the body's couplings onto the resistor's ends, see the driver's entry below). The pex figure of the bias fell from 150.0 fF to 103.4 fF, and the block bench converges directly. The fallback had also moved the function bench: err_mv at tt read 0.626 mV with the floating bodies and 0.3485 mV after the fix, against 0.348 mV with the bias from its schematic (signoff sim, the other drawn blocks extracted).
 - **The kit's model counts a bend as two squares, Magic and the sign-off as one.** The rppd model takes 2 w / kappa + ps of length for each bend (1.03 um here), and the generator and Magic count about 0.5 um. Drawn to the model's count (fingers of 9.215 um), the resistors extracted as 248.2 um each and LVS failed against 255 um, because signoff holds the series length within 1 % (signoff run signoff/bias.toml). The fingers are 9.72 um again, and Magic's 254.92 um is simulated. If the model's count holds for this bend, each resistor is about 267.6 um, 5 % more, and IU about 5 % lower than simulated (near 240 nA at tt). This is not resolved.
+- **The driver's resistors were missing from its extraction.** Magic writes rppd without EXTBlock, and its GDS reader finds a poly resistor only under EXTBlock, so the first extraction of drv held the capacitors and transistors but no rppd (make layout). A mask hint on the top cell, one rectangle for each of the eight resistors, came out as a single rectangle over the first one. The hint now sits on the resistors' own cell, 0.18 um around the poly, and all eight resistors are extracted and match LVS.
+- **Risers drawn before the devices of their slice left gates open.** Each riser of layout/drv.tcl joins the tracks of its net that exist when it is drawn. In the phase slices the risers of VDD, VSS, the transmission-gate node B and the input D stood before the devices that they serve, and pex found the gates of XTN, XTP, XMBN and XMBP on nets of their own ("port VDD lacks 3 sg13_hv_nmos gate", signoff run signoff/drv.toml). The script now plans every riser and draws them all once every device is placed.
+- **The first driver layout had three kinds of DRC error.** The NWell reached only 0.53 um past the ends of the n-tap strip (two NW.e1), risers on a single track were shorter than the Metal3 minimum area (nine M3.d), and the VSS riser of the resistors stood 0.13 um from a rail riser on the tap track (one V2.b), all in signoff run signoff/drv.toml. The NWell now reaches 0.8 um past the taps, every riser is at least 0.5 um long, and the resistors' VSS riser takes the line of the nearest rail riser.
+- **The resistor bodies were floating nodes.** Magic gives the body of each rppd a node of its own, which only capacitors reach (8 fF each to VSS). On the extracted driver the drv bench at tt found a singular matrix there, dynamic gmin stepping failed, and open_edge_min read -30798 ns (signoff sim on a local configuration with drv extracted). layout/extract.tcl first split every capacitor on a body in halves onto the resistor's two ends. Merged with the bias's repair above, it now drops the body's capacitors to VSS, which the rppd model carries, splits any other one onto the two ends, and stops when a body node is left. The cells without a resistor keep their netlists.
+- **Stage 1's B node carried the long track to XTN.** XTN first stood at the left of the stage 1 pair, under XIAP, and its source track ran 12 um to the B riser, so B carried 9.9 fF of wiring against 7.3 fF on A. The driver alone skewed by 0.54 ns at ss_cold against 0.07 ns on the schematic (drv alone bench, signoff sim, extracted), because the transmission gate that drives B is weakest there. XTN now sits under the last XTP piece beside the B riser, the long track is on D1 ahead of the split, and B carries 8.8 fF. The skew of the driver alone is 0.096 ns to 0.123 ns over tt, ss_cold and ff_hot (signoff run signoff/drv.toml, which also had the resistor bodies split by then).
