@@ -9,7 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test pytest signoff decks droop-tol review-runs layout crossings plots error-map datasheet-plots guard-record
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := sw3 tgref wbuf rbuf bias drv
+LAYOUTS := sw3 tgref wbuf rbuf bias drv washold
+BLOCKS := bias drv wbuf sw3 rbuf
 
 # function bench at the typical corner, on the drawn switch
 sim: layout
@@ -44,6 +45,9 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl < /dev/null > $*.log 2>&1 \
 		|| { cat $*.log; exit 1; }
 	test -s $@ || { cat build/gds/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# The top reads the blocks' GDS.
+build/gds/washold.gds: $(BLOCKS:%=build/gds/%.gds)
 
 build/pex/%.spice: build/gds/%.gds cells/%.spice layout/extract.tcl
 	mkdir -p build/pex

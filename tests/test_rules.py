@@ -117,7 +117,7 @@ def test_garbled_gds_fails(tmp_path):
 # DRAWN CELLS
 # signoff voids a command bench that reads no netlist, so the drawn cells are held to the rules here.
 
-@pytest.mark.parametrize("cell", ["sw3", "tgref", "wbuf", "rbuf", "bias", "drv"])
+@pytest.mark.parametrize("cell", ["sw3", "tgref", "wbuf", "rbuf", "bias", "drv", "washold"])
 def test_drawn_cell_meets_both_rules(cell):
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     assert gds.exists(), f"{gds} is missing; run make layout"
