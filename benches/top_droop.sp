@@ -9,7 +9,7 @@ washold droop on the drawn top, one grid point of the droop bench
 * Tracking from the start settles the chain at the operating point. Every measured
 * instant is a corner of the SAMPLE source, so it is simulated, not interpolated.
 VDD vdd 0 {vdd}
-Vsample samp 0 PWL(0 {vdd} 1e-05 {vdd} {1e-05+2n} 0 1.1e-05 0 3.4e-05 0 0.010011 0 0.030011 0 0.100011 0)
+Vsample samp 0 PWL(0 {vdd} 1e-05 {vdd} {1e-05+2n} 0 1.1e-05 0 3.4e-05 0 0.001011 0 0.010011 0 0.030011 0 0.100011 0)
 Rsample samp sample 1k
 Vguard guardin 0 0                       ; passive hold
 Rguard guardin guard 1k
@@ -46,15 +46,20 @@ let inner_mv = 1000*g12
 if g23 > g12
   let inner_mv = 1000*g23
 end
+* The read buffer is still settling on the hold edge's step 1 us after it, so VOUT and
+* HOLD are compared from 1 ms on.
 let on = v(outw)
-meas tran out0 find on at=1.1e-05
+meas tran out0 find on at=0.001011
 meas tran out1 find on at=0.100011
+meas tran w1 find wv at=0.001011
 let vout_mv = 1000*(out1-out0)
+let hold_mv = 1000*(w100-w1)
 echo "droop_mv_10ms = $&droop_mv_10ms"
 echo "droop_mv_30ms = $&droop_mv_30ms"
 echo "droop_mv = $&droop_mv"
 echo "feed_mv = $&feed_mv"
 echo "inner_mv = $&inner_mv"
+echo "hold_mv = $&hold_mv"
 echo "vout_mv = $&vout_mv"
 .endc
 .end

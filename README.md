@@ -110,11 +110,12 @@ On a fresh clone two commands set everything up. `make sim` draws and extracts s
 |---|---|
 | `make sim` | draws the layouts if needed, then the function bench at the typical corner, printing its figures |
 | `make test` | creates build/venv if needed, pytest on the project's scripts, then `signoff run` whole on each configuration in signoff/ (the test command that CI calls) |
-| `make layout` | draws sw3, tgref, wbuf, rbuf, bias and drv with Magic from layout/sw3.tcl, layout/tgref.tcl, layout/wbuf.tcl, layout/rbuf.tcl, layout/bias.tcl and layout/drv.tcl into build/gds, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
-| `make plots` | writes doc/plots/sw3_layout.png and doc/plots/tgref_layout.png from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
+| `make layout` | draws sw3, tgref, wbuf, rbuf, bias and drv with Magic from layout/sw3.tcl, layout/tgref.tcl, layout/wbuf.tcl, layout/rbuf.tcl, layout/bias.tcl and layout/drv.tcl into build/gds, assembles the whole washold from their GDS with layout/washold.tcl, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
+| `make plots` | writes doc/plots/CELL_layout.png for sw3, tgref, wbuf, rbuf and the whole washold from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
 | `make decks` | writes benches/droop.sp, benches/droop1s.sp, benches/longhold.sp and the guarded benches/gdroop.sp and benches/gdroop1s.sp from benches/gen_droop.py |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges from benches/crossings.toml, outside CI, and records every figure in doc/records/crossings.txt |
 | `make droop-tol` | reruns the droop bench with reltol and abstol ten times tighter at tt and ff_hot and records the change in doc/records/droop_tolerance.txt |
+| `make top-droop` | runs the droop after 100 ms of the extracted whole washold with the tubs of sw3 at ff_hot and 70 C at the stored and hold-phase input of 0.2 V, outside CI, and records it in doc/records/top_droop.txt (failed runs too) |
 | `make guard-record` | runs passive and guarded droop side by side up to 3 s at ff_hot, 37 C and 70 C, outside CI, on the two mismatch samples of largest read-buffer offset, and records them with the hold time where the guard starts to pay in doc/records/guard_hold.txt (failed runs too) |
 | `make error-map` | solves the model's droop after 1 s over the stored and hold-phase grid at 37 C and 70 C at every corner, outside CI, from a fresh run of the model bench, and records the worst of each run and the worst corner's map in doc/records/error_map.txt (failed runs too) and every point in build/error_map.csv |
 | `make datasheet-plots RUN=... LABEL=...` | writes the plots of doc/datasheet.rst into doc/plots with model/plots.py from the run folder RUN (default build/signoff/washold) and build/error_map.csv, with LABEL naming the run in each title |
@@ -126,7 +127,7 @@ On a fresh clone two commands set everything up. `make sim` draws and extracts s
 | folder | contains |
 |---|---|
 | cells | one hand-written subcircuit a file: bias, wbuf, rbuf, sw3, sw3tubs (the tub junctions), drv, the top cell washold, and the comparison cells tgref and tghold |
-| layout | the Magic scripts that draw sw3, tgref, wbuf, rbuf, bias and drv and that extract them, and our own rule script for LU.b and the wide-line spacing |
+| layout | the Magic scripts that draw sw3, tgref, wbuf, rbuf, bias and drv, that assemble the whole washold from them and that extract them, and our own rule script for LU.b and the wide-line spacing |
 | benches | plain ngspice decks, one a bench, the scripts that write or rerun some of them, and the model's command bench (model_bench.py) with its block decks in benches/model |
 | model | the Python droop model of the switch (washold_model.py), the 1 s error map and the datasheet's plots |
 | signoff | the locked limits, the configuration of the whole IP (washold.toml), one configuration for each drawn block (sw3.toml, tgref.toml, wbuf.toml, rbuf.toml, bias.toml, drv.toml) and the pending list |
