@@ -310,5 +310,5 @@ Layout
 - **The first driver layout had three kinds of DRC error.** The NWell reached only 0.53 um past the ends of the n-tap strip (two NW.e1), risers on a single track were shorter than the Metal3 minimum area (nine M3.d), and the VSS riser of the resistors stood 0.13 um from a rail riser on the tap track (one V2.b), all in signoff run signoff/drv.toml. The NWell now reaches 0.8 um past the taps, every riser is at least 0.5 um long, and the resistors' VSS riser takes the line of the nearest rail riser.
 - **The resistor bodies were floating nodes.** Magic gives the body of each rppd a node of its own, which only capacitors reach (8 fF each to VSS). On the extracted driver the drv bench at tt found a singular matrix there, dynamic gmin stepping failed, and open_edge_min read -30798 ns (signoff sim on a local configuration with drv extracted). layout/extract.tcl first split every capacitor on a body in halves onto the resistor's two ends. Merged with the bias's repair above, it now drops the body's capacitors to VSS, which the rppd model carries, splits any other one onto the two ends, and stops when a body node is left. The cells without a resistor keep their netlists.
 - **Stage 1's B node carried the long track to XTN.** XTN first stood at the left of the stage 1 pair, under XIAP, and its source track ran 12 um to the B riser, so B carried 9.9 fF of wiring against 7.3 fF on A. The driver alone skewed by 0.54 ns at ss_cold against 0.07 ns on the schematic (drv alone bench, signoff sim, extracted), because the transmission gate that drives B is weakest there. XTN now sits under the last XTP piece beside the B riser, the long track is on D1 ahead of the split, and B carries 8.8 fF. The skew of the driver alone is 0.096 ns to 0.123 ns over tt, ss_cold and ff_hot (signoff run signoff/drv.toml, which also had the resistor bodies split by then).
-- **A Metal5 column of the top shorted PB to the bias capacitor's top plate.** The first cut of layout/washold.tcl dropped the write buffer's PB straight down in Metal5 at x = 53.62 um, across a small Metal5 pad of the bias under its TopVia1 to the capacitor's top plate (SU). LVS found 95 nets against 96, with PB and xbias/su as one (signoff run signoff/washold_top.toml --only drc,lvs). The column now steps 1.4 um left in Metal4 before it drops, and the obstacle list of each block is taken from all its Metal5, not only the plates.
+- **A Metal5 column of the top shorted PB to the bias capacitor's top plate.** The first cut of layout/washold.tcl dropped the write buffer's PB straight down in Metal5 at x = 53.62 um, across a small Metal5 pad of the bias under its TopVia1 to the capacitor's top plate (SU). LVS found 95 nets against 96, with PB and xbias/su as one (signoff run signoff/washold_top.toml --only drc,lvs). The column now steps 1.4 um left in Metal4 before it drops.
 - **The first WIN drop left a Metal2 notch in the switch.** Its via2 stood at x = 6.6 um in sw3, and its pad ended 15 nm past the start of the pad of WIN's via1 at 6.885 um, so DRC found two M2.b errors (same run). The via2 now stands at 6.3 um, clear of the via1 pad.

@@ -85,7 +85,7 @@ def short_overlap(lines):
 
 def simulated_netlists():
     paths = sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "benches").glob("**/*.sp"))
-    paths += [ROOT / "build/pex" / f"{cell}.spice" for cell in ("sw3", "tgref", "wbuf", "rbuf", "bias", "drv")]
+    paths += [ROOT / "build/pex" / f"{cell}.spice" for cell in ("sw3", "tgref", "wbuf", "rbuf", "bias", "drv", "washold")]
     return paths
 
 
@@ -192,7 +192,7 @@ def junction_misses(netlist, drawn):
     return misses
 
 
-@pytest.mark.parametrize("cell", ["sw3", "tgref"])
+@pytest.mark.parametrize("cell", ["sw3", "tgref", "washold"])
 def test_hold_junctions_follow_the_drawing(cell):
     path = ROOT / "build/pex" / f"{cell}.spice"
     assert path.exists(), f"{path} is missing; make layout writes it"
@@ -239,7 +239,7 @@ def test_unreadable_number_fails():
         oversized_terminals(["X1 A B C D sg13_hv_nmos ad=big as=0 w=0.3u l=1u"])
 
 
-@pytest.mark.parametrize("cell", ["sw3", "tgref", "wbuf", "rbuf", "bias", "drv"])
+@pytest.mark.parametrize("cell", ["sw3", "tgref", "wbuf", "rbuf", "bias", "drv", "washold"])
 def test_extracted_cell(cell):
     path = ROOT / "build/pex" / f"{cell}.spice"
     assert path.exists(), f"{path} is missing; make layout writes it"
