@@ -166,10 +166,11 @@ via 3 $ix $iy
 pin HOLD m3 $hx 60.0
 
 # VOUT
-# The guard drive VG leaves the switch in Metal4 under C0 on N1 and crosses
-# over HOLD in Metal5 between the switch and the read buffer. VOUT then joins
-# the buffer's FB and OUT and leaves to the right.
-lassign [at sw3 20.57 1.5] gx gy
+# The guard drive VG leaves the top of its riser, above the switch's phase
+# buses, in Metal4 under C0 on N1 and crosses over HOLD in Metal5 between the
+# switch and the read buffer. VOUT then joins the buffer's FB and OUT and
+# leaves to the right.
+lassign [at sw3 20.57 8.4] gx gy
 lassign [at rbuf 24.0 27.14] bx by
 lassign [at rbuf 83.5 27.14] ox oy
 via 3 $gx $gy
