@@ -70,6 +70,7 @@ proc at {block x y} {
 # track and climbs to the switch's Metal2 bus, which is lengthened leftward.
 # The lower tracks end further left, so no phase crosses another. PG and PGB
 # run on the upper tracks, 2 um above the other phases.
+# name, driver output x, bus height in sw3, track y, column x
 set phases {
     P1  74.12 5.75 17.0 66.8
     P1B 109.71 5.2 18.0 67.6
@@ -81,8 +82,8 @@ set phases {
     PGB 178.87 1.9 25.0 72.8
 }
 foreach {name output bus track column} $phases {
-    set y [lindex [at sw3 0 $bus] 1]
-    metal m2 [expr {$column - 0.15}] [expr {$y - 0.13}] 75.5 [expr {$y + 0.13}]
+    lassign [at sw3 1.5 $bus] edge y
+    metal m2 [expr {$column - 0.15}] [expr {$y - 0.13}] $edge [expr {$y + 0.13}]
     via 2 $column $y
     wire m3 $column $track $column $y
     via 3 $column $track
@@ -99,6 +100,7 @@ foreach {name output bus track column} $phases {
 # straight way down.
 set bias_tracks [dict create NB -2.0 PB -3.0 NC -4.0 PC -5.0]
 set bias_columns [dict create NB 213.0 PB 214.0 NC 215.0 PC 216.0]
+# net, block, pin x y in the block, pin metal, step left before the drop
 # The write buffer's PB column steps 1.4 um left, clear of a Metal5 pad of the bias.
 set bias_pins {
     NB bias 18.4 9.0 3 0     NB drv 109.11 4.5 3 0    NB wbuf 7.2 10.2 3 0
@@ -187,9 +189,9 @@ via 3 $ox $oy
 lassign [at drv 8.32 8.5] sx sy
 via 3 $sx $sy
 wire m4 -21.0 $sy $sx $sy
-lassign [at drv 10.12 4.0] gx gy
-via 3 $gx $gy
-wire m4 -21.0 $gy $gx $gy
+lassign [at drv 10.12 4.0] ux uy
+via 3 $ux $uy
+wire m4 -21.0 $uy $ux $uy
 
 # SUPPLY RING
 # Two Metal5 rings, VDD inside and VSS outside, each 2 um wide with 1 um
@@ -260,7 +262,7 @@ wire m4 $x $low $x $y 0.4
 pin VDD m5 -14.0 0.0
 pin VSS m5 -17.0 0.0
 pin SAMPLE m4 -20.5 $sy
-pin GUARD m4 -20.5 $gy
+pin GUARD m4 -20.5 $uy
 lassign [at wbuf 60.8 73.2] x y
 via 3 $x $y
 wire m4 $x $y $x 188.0
