@@ -263,6 +263,7 @@ Layout
 - **VG's Metal2 pad left a notch.** The pad under VG's via stack was drawn 0.28 um tall, 10 nm less than the pads of the kit's via procedure, and DRC found two M2.b errors (signoff run signoff/sw3.toml). The pad is now 0.30 um tall.
 - **Via stacks drawn by the kit's procedures came out empty.** The via procedures read the box in internal units, so a 0.2 um box in microns was refused and the cmim plates of tgref were left unconnected (LVS failed on both plates). The script now switches to internal units around each call and staggers the vias, because Magic keeps one type a tile.
 - **A device with gate contacts on one side only is not centred on its origin.** Two such cells overlapped at the shared HOLD contact of tgref gave a contact bar and a GatPoly-to-Activ error (CntB.a1, Gat.d). Every device now has contacts on both sides.
+- **The pieces of the matched devices tripled the cost of a droop run.** The drawn buffers split each matched device into equal pieces and end each row with dummies, so the extracted wbuf held 102 devices and rbuf 81 against 32 and 26 in their schematics. With every block extracted the droop bench at tt took 195 s for one run, against 73 s with only sw3 and tgref drawn, and the buffers alone made up most of it (168 s with bias and drv from their schematics, signoff sim on local configurations). A whole CI run was on course for over an hour. layout/extract.tcl now merges the pieces of one model and length on the same four nets into one device with their widths, fingers and diffusions summed, the multi-finger device they form, and drops devices whose four terminals are one net. The kit scales mismatch with the total area of a device, so the merged device draws the same spread. The droop run with every block extracted then took 67 s and read 0.0869 mV against 0.0886 mV before the merge, and every block configuration still matches LVS (signoff run on each).
 - **The TopMetal1 joint of the read buffer's compensation plates failed DRC.** The first cut joined the two top plates with a 2 um TopMetal1 strip in the 3.8 um gap between them, 0.4 um from the MIM edge of xccn and 0.6 um and 1.2 um from the two plates, and DRC found one MIM.e and two TM1.b errors (signoff run signoff/rbuf.toml). One TopMetal1 rectangle now fills the gap and overlaps both plates.
 - **A gate_n track of the read buffer stopped short of its column.** After the class-AB NMOS moved to N1, the gate_n track ended at x = 66.0 um, before the drain column of xmna_2 at 66.65 um. LVS then counted 14 NMOS against 13 and left gate_p and ab_n unmatched (signoff run signoff/rbuf.toml). The track now reaches 67.2 um.
 - **The extracted read buffer missed rbuf_guard_pm.** The first clean layout read 44.31 deg at ff_hot against 45.56 deg on the schematic without wire loads, and rbuf_pm_deg 47.76 deg against 48.88 deg (stability bench, signoff sim, rbuf extracted, pre_layout=1). The read-buffer loop bench at ff_hot lost 1.9 deg to the extracted capacitance (47.91 deg, and 49.84 deg with every capacitor taken out of the netlist). Taking each net's capacitors out in turn put the loss on gate_p (0.69 deg, 28 fF), gate_n (0.52 deg, 27 fF) and the two PMOS summing nodes (about 0.5 deg each), which ran on neighbouring tracks in three rows and coupled by 16.6 fF. The class-AB control pair now sits across the well edge in N1 and PL, the output NMOS in N3, and the summing nodes of each side never run on neighbouring tracks. Their coupling fell to 1.45 fF and the gate_p and gate_n risers to about half their length, which brought rbuf_guard_pm to 44.82 deg at ff_hot. The rest of the loss is spread over many nets. Part of it is the kit's Magic extraction counting the gate area of every transistor once more as poly over the substrate or well (87 aF/um2), which puts 7 fF of xmpo's gate on gate_p, 101 fF on mid_bot and 224 fF between PB and VDD. The margin was then recovered in the circuit (see the entry on the output current under Buffers).

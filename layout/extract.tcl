@@ -124,6 +124,90 @@ proc split_bodies {cell} {
     return [dict size $ends]
 }
 
+# A value with an SI suffix, as ext2spice writes it, in base units.
+proc si {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([0-9.eE+-]+)([fpnum]?)$} $text -> number unit]} {
+        error "cannot read the value $text"
+    }
+    if {$unit eq ""} { return $number }
+    return [expr {$number * [dict get $scale $unit]}]
+}
+
+# PARALLEL PIECES
+# A matched device is drawn as several pieces with the same terminals, and every
+# piece costs the simulator a PSP instance. Pieces of one model and length on the
+# same four nets become one device with their widths, fingers and diffusions summed,
+# which is the multi-finger device that they form; the kit scales mismatch with the
+# total area, so a merged device draws the same spread. A device whose four
+# terminals are one net (a dummy tied to its rail) carries no current and is
+# dropped. Returns the counts of lines before and after.
+proc merge_parallel {cell} {
+    set devices [dict create]
+    set order {}
+    set lines {}
+    set before 0
+    foreach line [split [contents $cell.spice] \n] {
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_\w+mos) (.*)$} $line -> d g s b model rest]} {
+            lappend lines $line
+            continue
+        }
+        incr before
+        set params [dict create ng 1]
+        foreach field $rest {
+            lassign [split $field =] name value
+            if {$name ni {w l ng ad as pd ps pre_layout}} {
+                error "a device of $cell.spice carries $name, which the merge does not sum: $line"
+            }
+            dict set params $name $value
+        }
+        if {$d eq $g && $g eq $s && $s eq $b} { continue }
+        foreach {one other} {ad as pd ps} {
+            foreach name [list $one $other] {
+                if {![dict exists $params $name]} { error "no $name on a device of $cell.spice: $line" }
+            }
+        }
+        if {[string compare $d $s] > 0} {
+            lassign [list $s $d] d s
+            lassign [list [dict get $params as] [dict get $params ad]] ad as
+            lassign [list [dict get $params ps] [dict get $params pd]] pd ps
+            dict set params ad $ad
+            dict set params as $as
+            dict set params pd $pd
+            dict set params ps $ps
+        }
+        set key [list $model [dict get $params l] $d $g $s $b [dict get $params pre_layout]]
+        if {![dict exists $devices $key]} {
+            lappend order $key
+            dict set devices $key [dict create w 0 ng 0 ad 0 as 0 pd 0 ps 0]
+        }
+        set sums [dict get $devices $key]
+        foreach name {w ng ad as pd ps} {
+            dict set sums $name [expr {[dict get $sums $name] + [si [dict get $params $name]]}]
+        }
+        dict set devices $key $sums
+    }
+
+    set index 0
+    set merged {}
+    foreach key $order {
+        lassign $key model length d g s b drawn
+        set sums [dict get $devices $key]
+        lappend merged [format "XM%d %s %s %s %s %s w=%gu l=%s ng=%d ad=%gp as=%gp pd=%gu ps=%gu pre_layout=%s" \
+            [incr index] $d $g $s $b $model [expr {[dict get $sums w] * 1e6}] $length \
+            [expr {round([dict get $sums ng])}] [expr {[dict get $sums ad] * 1e12}] [expr {[dict get $sums as] * 1e12}] \
+            [expr {[dict get $sums pd] * 1e6}] [expr {[dict get $sums ps] * 1e6}] $drawn]
+    }
+    set ends [lsearch -all -regexp $lines {^\.ends}]
+    if {[llength $ends] != 1} { error "$cell.spice has [llength $ends] .ends lines" }
+    set at [lindex $ends 0]
+    set lines [concat [lrange $lines 0 [expr {$at - 1}]] $merged [lrange $lines $at end]]
+    set file [open $cell.spice w]
+    puts -nonewline $file [join $lines \n]
+    close $file
+    return [list $before [llength $merged]]
+}
+
 proc extract_cell {cell root} {
     gds read $root/build/gds/$cell.gds
     cellname rename $cell ${cell}_drawn
@@ -176,6 +260,7 @@ proc extract_cell {cell root} {
     # switch leak about 3 times less than the silicon. The HV NMOS card has GIDL off, and
     # its default counts under 0.1 fF of overlap and fringe twice on each side of a device.
     rewrite $cell.spice {^(X\S+ .* sg13_\w+mos .*)$} {\1 pre_layout=1}
+    puts "transistors before and after merging parallel pieces: [merge_parallel $cell]"
 }
 
 crashbackups stop
