@@ -75,11 +75,11 @@ def keep_least(value, variable):
 
 
 # The charge tolerance sets the cost of the hold edge and a floor of about 1 uV at
-# 1e-14 C (ngspice's default), 0.1 uV at 1e-16 C. The passive figures are hundreds of uV,
-# the guarded ones a few uV.
-CHARGE_TOLERANCE = {False: "1e-14", True: "1e-16"}
+# 1e-14 C (ngspice's default), 0.5 uV at 1e-15 C. The passive figures are hundreds of uV,
+# the guarded ones a few uV against a limit of 100 uV.
+CHARGE_TOLERANCE = {False: "1e-14", True: "1e-15"}
 CHARGE_NOTE = {False: "* The charge tolerance is ngspice's default, a floor near 1 uV on figures of hundreds of uV.",
-               True: "* The guarded figures are a few uV, so the charge tolerance is 1e-16 C, a floor near 0.1 uV."}
+               True: "* The guarded figures are a few uV, so the charge tolerance is 1e-15 C, a floor near 0.5 uV."}
 
 
 def deck(title, hold_time, with_tg, figure, scale, grid=GRID, checks=(), guard=False):

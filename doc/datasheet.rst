@@ -1,7 +1,7 @@
 washold datasheet
 =================
 
-washold is an analog sample-and-hold with long retention, for the baseline-restore path of a biopotential front end. It is built on IHP SG13G2 from sg13_hv MOS, cap_cmim and rppd, and runs from one supply. While SAMPLE is high, a write buffer drives the input onto a 2 pF hold capacitor CH through a three-stage passive switch. When SAMPLE falls, the switch opens in the order stage 3, stage 2, stage 1, and a read buffer copies the held voltage to VOUT. Stage 1 is a standard transmission gate. Stages 2 and 3 sit in isolated tubs tied to their input nodes N1 and N2, which carry 0.75 pF and 1.25 pF of C0. In hold the tubs follow N1 and N2, so the devices of stages 2 and 3 see almost no drain-to-source voltage and no junction bias, and HOLD leaks only through the small difference between N2 and HOLD. A beta multiplier biases both buffers, and a driver makes the three switch phases from SAMPLE, with a slow closing edge on stage 1.
+washold is an analog sample-and-hold with long retention, for the baseline-restore path of a biopotential front end. It is built on IHP SG13G2 from sg13_hv MOS, cap_cmim and rppd, and runs from one supply. While SAMPLE is high, a write buffer drives the input onto a 2 pF hold capacitor CH through a three-stage passive switch. When SAMPLE falls, the switch opens in the order stage 3, stage 2, stage 1, and a read buffer copies the held voltage to VOUT. Stage 1 is a standard transmission gate. Stages 2 and 3 sit in isolated tubs tied to their input nodes N1 and N2, which carry 0.75 pF and 1.25 pF of C0. In hold the tubs follow N1 and N2, so the devices of stages 2 and 3 see almost no drain-to-source voltage and no junction bias, and HOLD leaks only through the small difference between N2 and HOLD. A beta multiplier biases both buffers, and a driver makes the three switch phases from SAMPLE, with a slow closing edge on stage 1 from a mirror of the bias current.
 
 ::
 
@@ -603,7 +603,7 @@ The read noise is an estimate from .noise, because ngspice has no periodic noise
 Plots
 -----
 
-The plots of curves are made by ``make datasheet-plots`` (model/plots.py) from one run folder and from the table that ``make error-map`` leaves in build/error_map.csv, and each title names its run. The plot of the guarded hold is in the section of that name. The pictures of the layouts come from ``make plots``.
+The plots of curves are made by ``make datasheet-plots`` (model/plots.py) from one run folder and from the table that ``make error-map`` leaves in build/error_map.csv, and each title names its run. The plot of the guarded hold is in the section of that name, and the pictures of the layouts are under Layout.
 
 .. figure:: plots/droop_time.png
 
@@ -621,13 +621,89 @@ The plots of curves are made by ``make datasheet-plots`` (model/plots.py) from o
 
    Step on HOLD against the stored level at each corner, from the pedestal bench at each corner's own temperature, and the model's estimate from its tables at 70 C. On the bench HOLD falls at the opening edge at every level, and the pedestal rows judge the size of the step. Made from R1.
 
+Layout
+------
+
+Every block is drawn by a short Magic script in layout/ with the kit's device generators, and layout/washold.tcl places the five blocks of washold and joins the top nets on fixed tracks inside a ring of VDD (Metal5, inside) and VSS (outside). The phases run on eight Metal4 tracks between the driver and the switch, and VOUT, HOLD and the guard drive stay clear of SAMPLE and the phases. The input pairs of both buffers are common-centroid (a 2 x 2 cross for the PMOS pair, ABBA for the NMOS pair), with dummies at the row ends, and tests/test_buffer_layout.py checks from the GDS that each matched set shares its centroid within 0.1 um and its orientation. The bias interleaves its K = 4 units around the unit device, and each phase pair of the driver is drawn side by side with its outputs on matching tracks.
+
+layout/extract.tcl extracts each drawn cell and the whole top flat, for capacitance only, with the kit's default overlap on every transistor and both ends of each shorted dummy measured. It moves the capacitance of each rppd body onto the resistor's ends, less its part to VSS, which the kit's model carries, and it merges the parallel pieces of each drawn device into the multi-finger device they form (design notes, Layout). The tub junctions of sw3, which Magic does not extract, stay a schematic subcircuit (cells/sw3tubs.spice) beside the extracted switch, and benches/with_tubs.py adds them to the extracted top.
+
+Areas are bounding boxes, and the wiring is the capacitance that signoff's pex reports for each cell, each from its own configuration (R9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 18 18 16
+
+   * - cell
+     - size
+     - area
+     - wiring
+     - share of the IP
+   * - washold, the whole IP
+     - 247.3 um x 268.2 um
+     - 66,314 um2
+     - {ip_wiring} fF
+     - 100 %
+   * - drv
+     - 183.5 um x 88.1 um
+     - 16,162 um2
+     - 488 fF
+     - 24.4 %
+   * - rbuf
+     - 116.8 um x 100.9 um
+     - 11,789 um2
+     - 702 fF
+     - 17.8 %
+   * - wbuf
+     - 98.0 um x 104.1 um
+     - 10,202 um2
+     - 619 fF
+     - 15.4 %
+   * - sw3
+     - 95.5 um x 41.0 um
+     - 3,912 um2
+     - 88.8 fF
+     - 5.9 %
+   * - bias
+     - 76.2 um x 35.8 um
+     - 2,724 um2
+     - 104 fF
+     - 4.1 %
+   * - tgref (comparison only, not in washold)
+     - 52.8 um x 64.1 um
+     - 3,386 um2
+     - 18.8 fF
+     - not in the IP
+
+The blocks take 67.5 % of the IP, and the rest is the top's tracks and ring. CH, a 36.46 um square cap_cmim of 1,329 um2, takes 34 % of sw3, and the whole switch with its C0 and CH is 5.9 % of the IP. The two buffers and the driver hold most of the area, the driver through its eight phase and four delay capacitors.
+
+.. figure:: plots/washold_layout.png
+
+   The whole washold, drawn by layout/washold.tcl from the blocks below: the driver at the bottom, the switch above its right half with the bias to its left, and the write and read buffers on top. Made by ``make plots``.
+
 .. figure:: plots/sw3_layout.png
 
-   Layout of sw3, the three-stage switch with its tubs, drawn by layout/sw3.tcl. Made by ``make plots``.
+   sw3, the three-stage switch with its tubs and guards, drawn by layout/sw3.tcl. Made by ``make plots``.
+
+.. figure:: plots/wbuf_layout.png
+
+   wbuf, the write buffer, drawn by layout/wbuf.tcl. Made by ``make plots``.
+
+.. figure:: plots/rbuf_layout.png
+
+   rbuf, the read buffer, drawn by layout/rbuf.tcl. Made by ``make plots``.
+
+.. figure:: plots/bias_layout.png
+
+   bias, the beta multiplier with its two rppd resistors, drawn by layout/bias.tcl. Made by ``make plots``.
+
+.. figure:: plots/drv_layout.png
+
+   drv, the switch driver, drawn by layout/drv.tcl. Made by ``make plots``.
 
 .. figure:: plots/tgref_layout.png
 
-   Layout of tgref, the standard transmission gate of the reference, drawn by layout/tgref.tcl. Made by ``make plots``.
+   tgref, the standard transmission gate of the reference, drawn by layout/tgref.tcl. Made by ``make plots``.
 
 Limits of the simulation
 ------------------------

@@ -199,7 +199,7 @@ Benches
 - **The acquisition and pedestal benches stopped at sf on the guard phase.** In the CI run of 11f89af, with the guard driver and the wider stage 1 drivers, both benches stopped at sf with "timestep too small" on PG, about 70 ns after a hold edge (40.07 us in acq, 195.07 us in pedestal), while stage 1 opens. washold ended SIGNOFF FAIL on those two items alone. Both benches now run with chgtol = 1e-16, as the function bench does, and signoff sim at sf reads settle_us = 22.95 and pedestal_mv = 0.353 with no error. The tighter tolerance did not cure it, because the cause was in the driver's stage 1 ramp (see the entry under Driver). A whole CI run of d0b1601 stopped the pedestal bench again at sf, 265 us in, until the starved devices were replaced.
 - **The 1 s row at ff_hot and 37 C passed only on a shortened gate overlap.** The first cut read 1680 uV there, on the schematic. The extracted switch then read 28.5 uV (CI run of 6aca9df), because the extraction wrote pre_layout=0 on every device, which cuts the GIDL of the HV PMOS about 3 times (see the overlap entry under Layout). With the kit's default overlap the droop1s bench at 37 C (signoff sim, extracted switch, pre_layout=1) reads 1672 uV at ff_hot and 17.8 uV at tt. The worst is at a stored 0.2 V, where stage 1's PMOS pumps N1 up by 0.40 V in 1 s and HOLD follows upward. Nothing is fixed yet, and the stretch row droop_1s_37c is missed on this first attempt on the default overlap.
 - **The guarded droop of an offset bench seed belongs to another read buffer.** The kit draws mismatch in the order of the instances, so one seed gives a different read buffer in each netlist. Seed 29 gives +3.54 mV in the offset bench at 0.2 V and +0.33 mV as VOUT - HOLD of washold in track, at ff_hot and 70 C (one operating point of washold with seed 29's header from the offset bench, the extracted switch). The guard record therefore chooses its two samples by the offset measured in its own netlist, and the gdroop deck prints the offset of each grid point beside its droop.
-- **The hold edge sets the cost of a droop run.** In one guarded washold point at ff_hot and 70 C (gdroop deck, washold alone), about 2,900 of 3,050 time points and 6.3 s of 6.5 s fall within 0.6 us of the hold edge, at reltol 1e-5 and chgtol 1e-17, and the 100 ms of hold cost under 0.3 s. The droop bench at ff_hot took 76 s before the guards (pre_layout=0) and 140 s with the guard driver's two more delay cells and guard phase (default overlap on the HV PMOS), each a signoff sim of one run. reltol 1e-4 halves the edge, but the droop bench needed 1e-5 to pass all 30 samples. Looser tolerances for the edge alone, switched back with stop and resume, stopped with "Too many iterations without convergence", so the guarded decks keep the options of the droop decks. Most of the cost at the edge is the charge tolerance, which limits the step wherever a small device charge moves. At the default of 1e-14 C the passive droop deck takes half the time of 1e-17 C and its figure moves by 0.4 % (0.2626 mV to 0.2616 mV at ff_hot, stored and held 0.2 V), but the guarded figure of a few uV moves by about 1 uV. The passive decks now run at 1e-14 C and the guarded ones at 1e-16 C, where the guarded figure moved by at most 0.1 uV in three points checked (tt, ff_hot, and ff_hot sample 7).
+- **The hold edge sets the cost of a droop run.** In one guarded washold point at ff_hot and 70 C (gdroop deck, washold alone), about 2,900 of 3,050 time points and 6.3 s of 6.5 s fall within 0.6 us of the hold edge, at reltol 1e-5 and chgtol 1e-17, and the 100 ms of hold cost under 0.3 s. The droop bench at ff_hot took 76 s before the guards (pre_layout=0) and 140 s with the guard driver's two more delay cells and guard phase (default overlap on the HV PMOS), each a signoff sim of one run. reltol 1e-4 halves the edge, but the droop bench needed 1e-5 to pass all 30 samples. Looser tolerances for the edge alone, switched back with stop and resume, stopped with "Too many iterations without convergence", so the guarded decks keep the options of the droop decks. Most of the cost at the edge is the charge tolerance, which limits the step wherever a small device charge moves. At the default of 1e-14 C the passive droop deck takes half the time of 1e-17 C and its figure moves by 0.4 % (0.2626 mV to 0.2616 mV at ff_hot, stored and held 0.2 V), but the guarded figure of a few uV moves by about 1 uV. The passive decks now run at 1e-14 C. The guarded ones first ran at 1e-16 C, where the guarded figure moved by at most 0.1 uV in three points checked (tt, ff_hot, and ff_hot sample 7). With every block drawn a whole CI run then took 30.4 minutes (run of 0e5edb7), and the guarded decks now run at 1e-15 C, about a quarter cheaper, where the same three points moved by up to 0.5 uV (4.08 uV to 4.59 uV at ff_hot), against their limit of 100 uV.
 - **Every step was held to the print step.** ngspice takes the print step as the largest step when none is given, so the pedestal bench (10 ns over 355 us) took 46,000 points and the function bench 45,000. On the CI netlists of d0b1601 at tt, a largest step of 500 ns moved settle_us by 0.014 us and idd_ua by 0.4 nA, left pedestal_mv unchanged, and cut the points four to six times. These three benches now run at 200 ns. The function bench at ff_hot stopped at 500 ns with "timestep too small" on the N1 tub diode, while WIN slewed by 3.2 V in hold. At 100 ns vout_drop read within 1.1 mV of the 20 ns run, but in the CI run of 4d04297 the planted fast stage 1 edge stopped the bench at tt on the same diode, 215 us in, and the fault went uncaught although the other four corners read 730 mV to 877 mV. At 50 ns the faulted run at tt goes through and reads 808 mV, so the function bench runs at 50 ns. The drv bench ran at 0.2 ns (175,000 points). At ff_hot 1 ns moved its crossings by under 5 ps, and it runs at 1 ns.
 - **The driver's planted faults patched a netlist that no bench simulates any more.** Both faults changed cells/drv.spice alone, and with the drawn driver in every washold bench they would have gone uncaught. A fault that changed layout/drv.tcl alone was refused before any simulation, because signoff found the extracted driver no longer an extraction of its schematic (signoff run --only faults). Each fault now changes the schematic and the layout alike and rebuilds with make layout. Rail-tied gates for the ramp mirrors left the PB and NB risers with no track, so the script stopped, and ten times wider mirrors overlapped their neighbours and shorted VDD to VSS. The stage 1 fault therefore draws the mirrors at 0.45 um in place of 4 um, which read inner_drop 431 mV and vout_drop 809 mV at tt (signoff sim on a patched copy).
 - **VOUT and N2 part by 663 mV while tracking.** The func bench at ff_hot reads vout_drop_mv = 662.6 with GUARD low and 662.6 with GUARD high (signoff sim, extracted switch). The largest difference comes on the falling full-range step of the third cycle, 0.55 V (GUARD low) and 0.60 V (GUARD high) on the falling step of the 30 us pulse, and 0.43 V on the rising full-range step. While tracking, N2 leads HOLD and the read buffer slews VOUT after it, and VOUT's diffusions sit in the N2 tub in either mode, so one of them is forward biased by this much. On the falling step VOUT stood 0.66 V above N2, which forward-biases VOUT's P+ in the N2 ring, and on the rising step N2 stood 0.43 V above VOUT (signed rerun of the same deck at ff_hot, GUARD low). A faster read buffer and a slower stage 1 ramp brought it under the limit (see the entry on the read buffer's lag under Buffers).

@@ -2,7 +2,7 @@
 
 washold is a long-retention analog sample-and-hold for the baseline-restore path of a biopotential front end in a wearable patch. It is built on IHP SG13G2 with sg13_hv MOS, cap_cmim and the kit's rppd resistor, and runs from one supply of 3.0 V to 3.6 V over 0 C to 70 C. Its main figure is droop: at most 2 mV after 100 ms on a 2 pF hold capacitor at 70 C.
 
-A write buffer drives a three-stage passive switch onto the hold capacitor, and a read buffer copies the held voltage out. Stage 1 is a standard transmission gate. Stages 2 and 3 sit in isolated tubs tied to their input nodes N1 and N2, each node carrying a small cmim C0, so in hold the inner devices see almost no drain-to-source voltage and no junction bias. This follows the multi-stage low-leakage switch letter (section "Low-leakage switch architecture"). A beta multiplier biases both buffers, and a driver turns the SAMPLE clock into the three switch phases.
+A write buffer drives a three-stage passive switch onto the hold capacitor, and a read buffer copies the held voltage out. Stage 1 is a standard transmission gate. Stages 2 and 3 sit in isolated tubs tied to their input nodes N1 and N2, each node carrying a small cmim C0, so in hold the inner devices see almost no drain-to-source voltage and no junction bias. This follows the multi-stage low-leakage switch letter (section "Low-leakage switch architecture"). A beta multiplier biases both buffers, and a driver turns the SAMPLE clock into the three switch phases, closing stage 1 on a slow ramp from a mirror of the bias current. Every block is drawn by a short Magic script, and a top script places them into the whole IP.
 
 Beyond the specification, GUARD selects a guarded hold. Two small guard switches, SG1 in the N1 tub and SG2 in the N2 tub, then join N2 and N1 to VOUT during hold, so that stage 3 and the junctions on HOLD see only the read buffer's offset. With GUARD low the guards stay open, and every locked row is judged in that passive mode.
 
@@ -104,17 +104,17 @@ The open items, with their reasons, are listed in signoff/pending.
 
 The project needs these tools on the machine: ngspice and Magic with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 with venv and pip, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-On a fresh clone two commands set everything up. `make sim` draws and extracts sw3, tgref, wbuf, rbuf and drv, then runs the function bench at tt. `make test` creates build/venv with pytest, klayout, numpy, scipy and matplotlib when it is missing, then runs pytest and the whole sign-off.
+On a fresh clone two commands set everything up. `make sim` draws and extracts every block and the whole washold, then runs the function bench at tt. `make test` creates build/venv with pytest, klayout, numpy, scipy and matplotlib when it is missing, then runs pytest and the whole sign-off.
 
 | command | what it does |
 |---|---|
 | `make sim` | draws the layouts if needed, then the function bench at the typical corner, printing its figures |
 | `make test` | creates build/venv if needed, pytest on the project's scripts, then `signoff run` whole on each configuration in signoff/ (the test command that CI calls) |
 | `make layout` | draws sw3, tgref, wbuf, rbuf, bias and drv with Magic from layout/sw3.tcl, layout/tgref.tcl, layout/wbuf.tcl, layout/rbuf.tcl, layout/bias.tcl and layout/drv.tcl into build/gds, assembles the whole washold from their GDS with layout/washold.tcl, and extracts each into build/pex with layout/extract.tcl; the benches simulate these netlists |
-| `make plots` | writes doc/plots/CELL_layout.png for sw3, tgref, wbuf, rbuf and the whole washold from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
+| `make plots` | writes doc/plots/CELL_layout.png for sw3, tgref, wbuf, rbuf, bias, drv and the whole washold from the drawn cells with layout/plot_layout.py (Python with the klayout module) |
 | `make decks` | writes benches/droop.sp, benches/droop1s.sp, benches/longhold.sp and the guarded benches/gdroop.sp and benches/gdroop1s.sp from benches/gen_droop.py |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges from benches/crossings.toml, outside CI, and records every figure in doc/records/crossings.txt |
-| `make droop-tol` | reruns the droop bench with reltol and abstol ten times tighter at tt and ff_hot and records the change in doc/records/droop_tolerance.txt |
+| `make droop-tol` | reruns the droop bench with reltol, abstol and chgtol ten times tighter at tt and ff_hot and records the change in doc/records/droop_tolerance.txt |
 | `make top-droop` | runs the droop after 100 ms of the extracted whole washold with the tubs of sw3 at ff_hot and 70 C at the stored and hold-phase input of 0.2 V, outside CI, and records it in doc/records/top_droop.txt (failed runs too) |
 | `make guard-record` | runs passive and guarded droop side by side up to 3 s at ff_hot, 37 C and 70 C, outside CI, on the two mismatch samples of largest read-buffer offset, and records them with the hold time where the guard starts to pay in doc/records/guard_hold.txt (failed runs too) |
 | `make error-map` | solves the model's droop after 1 s over the stored and hold-phase grid at 37 C and 70 C at every corner, outside CI, from a fresh run of the model bench, and records the worst of each run and the worst corner's map in doc/records/error_map.txt (failed runs too) and every point in build/error_map.csv |
@@ -126,10 +126,10 @@ On a fresh clone two commands set everything up. `make sim` draws and extracts s
 
 | folder | contains |
 |---|---|
-| cells | one hand-written subcircuit a file: bias, wbuf, rbuf, sw3, sw3tubs (the tub junctions), drv, the top cell washold, and the comparison cells tgref and tghold |
+| cells | one hand-written subcircuit a file: bias, wbuf, rbuf, sw3, sw3tubs (the tub junctions), drv, the top cell washold and its drawn twin washold_drawn (no tubs and no wiring estimates, for LVS of the drawn top), and the comparison cells tgref and tghold |
 | layout | the Magic scripts that draw sw3, tgref, wbuf, rbuf, bias and drv, that assemble the whole washold from them and that extract them, and our own rule script for LU.b and the wide-line spacing |
 | benches | plain ngspice decks, one a bench, the scripts that write or rerun some of them, and the model's command bench (model_bench.py) with its block decks in benches/model |
 | model | the Python droop model of the switch (washold_model.py), the 1 s error map and the datasheet's plots |
-| signoff | the locked limits, the configuration of the whole IP (washold.toml), one configuration for each drawn block (sw3.toml, tgref.toml, wbuf.toml, rbuf.toml, bias.toml, drv.toml) and the pending list |
+| signoff | the locked limits, the configuration of the whole IP on its blocks (washold.toml), that of the drawn top (washold_top.toml), one configuration for each drawn block (sw3.toml, tgref.toml, wbuf.toml, rbuf.toml, bias.toml, drv.toml) and the pending list |
 | tests | pytest for the project's scripts, tests/cases for inputs we write, tests/faults for the planted faults |
 | doc | the datasheet, design review, design notes, recorded runs and plots |
