@@ -103,11 +103,20 @@ Every figure in this datasheet names the run that made it, from this table.
    * - R7
      - ``signoff sim signoff/washold.toml acq --corner sf`` and ``signoff sim signoff/washold.toml pedestal --corner sf`` after both benches were given chgtol = 1e-16, on the netlists of R6.
      - 05:18 to 05:25 UTC, 25 December 2026
+   * - R8
+     - One whole run of ``bash .ci/run`` on a clean clone of commit d5293c5, with an empty HOME, in 30.4 minutes on 8 cores while other simulations shared them. Stage 1's ramp comes from the bias mirrors. sw3 and tgref are simulated from their layouts and every other block from its schematic. Verdict SIGNOFF PASS for washold (32 of 32 items, faults 3 of 3), sw3 and tgref.
+     - 07:59 to 08:30 UTC, 25 December 2026
+   * - R9
+     - One whole run of ``bash .ci/run`` on a clean clone of commit 0259340, with an empty HOME, in 30.9 minutes on 8 cores. Every block of washold and tgref is simulated from its drawn layout, extracted with the kit's default overlap on every device, both ends of each shorted dummy as drawn, the parallel pieces of each device merged and the resistor bodies moved onto their ends. washold.toml joins the blocks with the wiring estimates of cells/washold.spice and puts the tub junctions of sw3tubs beside sw3. washold_top.toml simulates the extracted top with the same tub junctions. Verdict SIGNOFF PASS for every configuration: washold (32 of 32 items, faults 3 of 3), washold_top, sw3, tgref, wbuf, rbuf, bias and drv.
+     - 10:37 to 11:08 UTC, 25 December 2026
+   * - R10
+     - ``make top-droop``, which runs ``signoff sim signoff/washold_top.toml droop --corner ff_hot --samples 0`` on the extracted top of commit 0e5edb7, the netlists of R9 (the commit after it changes only the guarded decks and the documents). The record is doc/records/top_droop.txt.
+     - 10:36 to 10:37 UTC, 25 December 2026
 
 Figures
 -------
 
-In the column "from", layout means that the bench holds sw3 and tgref from their extracted layouts and every other block from its schematic, schematic means that it holds no drawn block, and model means the droop model of the next section on tables that the model bench measured from the same netlists as layout. Worst is over the five corners (tt, ss_cold, ff_hot, sf and fs), or over 30 fixed-seed mismatch samples where the row says so (at tt for the rows of the specification, at ff_hot for the guarded rows). Rows marked stretch gate nothing. The figures at sf of pedestal and settle come from R7, because those runs of R6 stopped.
+In the column "from", layout means that the bench holds every block from its extracted layout, joined by the wiring estimates of cells/washold.spice, as in R9, and model means the droop model of the next section on tables that the model bench measured from the same netlists. Worst is over the five corners (tt, ss_cold, ff_hot, sf and fs), or over 30 fixed-seed mismatch samples where the row says so (at tt for the rows of the specification, at ff_hot for the guarded rows). Rows marked stretch gate nothing.
 
 Rows of the specification:
 
@@ -123,100 +132,100 @@ Rows of the specification:
      - run
    * - droop after 100 ms, worst over the stored and hold-phase grid (droop)
      - at most 2 mV
-     - 0.263 mV
+     - 0.271 mV
      - ff_hot, 70 C
      - layout
-     - R6
+     - R9
    * - droop, 30 mismatch samples (droop_mismatch)
      - at most 2 mV
-     - 0.0876 mV
+     - 0.0953 mV
      - tt, 70 C
      - layout
-     - R6
+     - R9
    * - worst TG reference droop over worst washold droop (tg_ratio)
      - at least 10
-     - 16.3
-     - ss_cold, 70 C
+     - 15.1
+     - fs, 70 C
      - layout
-     - R6
+     - R9
    * - step on HOLD across the stored range (pedestal)
      - at most 2 mV
-     - 0.446 mV; sf 0.353 mV
-     - ff_hot; sf
+     - 0.442 mV
+     - ff_hot
      - layout
-     - R6; sf R7
+     - R9
    * - pedestal, 30 mismatch samples (pedestal_mismatch)
      - at most 2 mV
-     - 0.453 mV
+     - 0.452 mV
      - tt
      - layout
-     - R6
+     - R9
    * - acquisition of a 2 V step from 10 kOhm to 0.5 mV (settle)
      - at most 50 us
-     - 27.3 us; sf 22.95 us
-     - ss_cold; sf
+     - 30.3 us
+     - ss_cold
      - layout
-     - R6; sf R7
+     - R9
    * - read-buffer offset sigma, no trim, 30 samples (offset_sigma)
      - at most 3 mV
      - 1.25 mV
-     - tt, 0.2 V
-     - schematic
-     - R6
+     - tt, VDD-0.2 V
+     - layout
+     - R9
    * - supply current (supply_current)
      - at most 10 uA
-     - 8.42 uA
+     - 8.77 uA
      - tt
      - layout
-     - R6
+     - R9
    * - model against transistors, 100 ms droop at k = 3 and k = 1 (model_agreement)
      - at most 1
-     - 0.199
+     - 0.383
      - ff_hot, 70 C
      - model
-     - R6
+     - R9
    * - written level against read level, typical corner (function_tt)
      - at most 5 mV
-     - 0.354 mV
+     - 0.351 mV
      - tt
      - layout
-     - R6
+     - R9
    * - written level against read level (function)
      - at most 5 mV
-     - 0.364 mV
+     - 0.360 mV
      - fs
      - layout
-     - R6
+     - R9
    * - write-buffer phase margin (wbuf_stability)
      - at least 45 deg
-     - 58.4 deg
+     - 53.8 deg
      - ff_hot
      - layout
-     - R6
+     - R9
    * - read-buffer phase margin, 5 pF (rbuf_stability)
      - at least 45 deg
-     - 48.7 deg
+     - 53.5 deg
      - ff_hot
      - layout
-     - R6
+     - R9
    * - bias start-up after the supply ramp (bias_startup)
      - at most 100 us
-     - 21.3 us
+     - 22.1 us
      - ss_cold, 1 us ramp
-     - schematic
-     - R6
+     - layout
+     - R9
    * - droop after 1 s at 37 C (droop_1s_37c, stretch)
      - at most 200 uV
-     - 2106 uV, missed; fs gave no value
+     - 2054 uV, missed
      - ff_hot, 37 C
      - layout
-     - R6
+     - R9
    * - read-path noise 0.5 Hz to 1 kHz, .noise estimate (read_noise, stretch)
      - at most 30 uVrms
-     - 6.85 uVrms
+     - 7.01 uVrms
      - ff_hot
      - layout
-     - R6
+     - R9
 
 Rows of our own:
 
@@ -232,76 +241,106 @@ Rows of our own:
      - run
    * - largest neighbour difference of the inner nodes while tracking (inner_drop)
      - at most 300 mV
-     - 194 mV
+     - 192 mV
      - ff_hot
      - layout
-     - R6
+     - R9
    * - largest neighbour difference of the inner nodes through a hold of 150 ms (inner_hold)
      - at most 200 mV
-     - 146 mV
+     - 147 mV
      - ff_hot, 70 C
      - layout
-     - R6
+     - R9
    * - largest abs(N2 - VOUT) while tracking full-range steps, GUARD low (vout_drop)
      - at most 300 mV
-     - 284 mV
-     - ss_cold
-     - layout
-     - R6
-   * - delay between switch stages on the opening edge (drv_delay)
-     - at least 5 ns
-     - 16.4 ns
-     - ff_hot
-     - layout
-     - R6
-   * - P to PB crossing skew on the opening edges (drv_skew)
-     - at most 1 ns
-     - 0.981 ns
-     - ff_hot
-     - layout
-     - R6
-   * - gap between the guard phase and the switch chain (guard_gap)
-     - at least 5 ns
-     - 15.3 ns
-     - ff_hot
-     - layout
-     - R6
-   * - final unit current of the bias, both ramps (bias_current)
-     - 150 nA to 450 nA
-     - 205 nA to 327 nA
-     - ss_cold, ff_hot
-     - schematic
-     - R6
-   * - error after a 30 us track pulse, full-range step (track_min)
-     - at most 5 mV
-     - 0.352 mV
+     - 256 mV
      - fs
      - layout
-     - R6
+     - R9
+   * - delay between switch stages on the opening edge (drv_delay)
+     - at least 5 ns
+     - 18.7 ns
+     - ff_hot
+     - layout
+     - R9
+   * - P to PB crossing skew on the opening edges (drv_skew)
+     - at most 1 ns
+     - 0.291 ns
+     - sf
+     - layout
+     - R9
+   * - gap between the guard phase and the switch chain (guard_gap)
+     - at least 5 ns
+     - 19.2 ns
+     - ff_hot
+     - layout
+     - R9
+   * - final unit current of the bias, both ramps (bias_current)
+     - 150 nA to 450 nA
+     - 205 nA
+     - ss_cold, 1 us ramp
+     - layout
+     - R9
+   * - error after a 30 us track pulse, full-range step (track_min)
+     - at most 5 mV
+     - 0.351 mV
+     - fs
+     - layout
+     - R9
    * - model's k = 3 relative error at every grid point above 10 uV (model_relative)
      - at most 0.25
-     - 0.125
-     - ss_cold, 70 C
+     - 0.152
+     - fs, 70 C
      - model
-     - R6
+     - R9
    * - TG over washold droop at each stored level, smallest level (tg_ratio_level, stretch)
      - at least 10
-     - 4.30, missed
+     - 4.29, missed
      - ff_hot, 70 C
      - layout
-     - R6
+     - R9
    * - sw3 alone, HOLD within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml)
      - at most 20 us
      - 6.39 us
      - ss_cold
      - layout
-     - R6
+     - R9
    * - tgref alone, largest on-resistance over the stored range (signoff/tgref.toml)
      - at most 750 kOhm
      - 440 kOhm
      - ss_cold
      - layout
-     - R6
+     - R9
+   * - wbuf alone, HOLD within 0.5 mV of a 2 V step through 10 kOhm and the closed sw3 (signoff/wbuf.toml)
+     - at most 25 us
+     - 18.5 us
+     - ss_cold
+     - layout
+     - R9
+   * - rbuf alone, loop phase margin into 5 pF (signoff/rbuf.toml)
+     - at least 45 deg
+     - 53.6 deg
+     - ff_hot
+     - layout
+     - R9
+   * - bias alone, final unit current at both supply ramps (signoff/bias.toml)
+     - 150 nA to 450 nA
+     - 205 nA
+     - ss_cold, 1 us ramp
+     - layout
+     - R9
+   * - drv alone, P to PB crossing skew with lumped gate loads (signoff/drv.toml)
+     - at most 1 ns
+     - 0.123 ns
+     - ff_hot
+     - layout
+     - R9
+   * - whole extracted IP, written level against read level, with the tubs added (signoff/washold_top.toml, function_tt)
+     - at most 5 mV
+     - 0.489 mV
+     - tt
+     - layout
+     - R9
 
 Figures of the model, each the worst over the five corners at 70 C. The transistor droop of the same run stands beside the model's.
 
@@ -316,43 +355,43 @@ Figures of the model, each the worst over the five corners at 70 C. The transist
      - from
      - run
    * - washold droop after 100 ms (k = 3)
-     - 0.250 mV
-     - 0.263 mV
+     - 0.245 mV
+     - 0.271 mV
      - ff_hot, 70 C
      - model, layout
-     - R6
+     - R9
    * - TG reference droop after 100 ms (k = 1)
-     - 24.87 mV
-     - 24.89 mV
+     - 24.6 mV
+     - 24.6 mV
      - ff_hot, 70 C
      - model, layout
-     - R6
+     - R9
    * - improvement over the TG, k = 2, 3 and 4
-     - 24.1, 15.5 and 15.5
-     - 16.3 at k = 3
+     - 24.5, 15.8 and 15.7
+     - 15.1 at k = 3 (fs)
      - ss_cold, 70 C
      - model, layout
-     - R6
+     - R9
    * - step on HOLD across the stored range (pedestal estimate)
-     - 0.342 mV
+     - 0.335 mV
      -
      - ff_hot, 70 C
      - model
-     - R6
+     - R9
    * - kT/C on HOLD, a frozen error of each sample
-     - 47.1 uVrms
+     - 46.7 uVrms
      -
      - ff_hot, 70 C
      - model
-     - R6
+     - R9
    * - read-path noise 0.5 Hz to 1 kHz (read noise estimate)
      - 7.31 uVrms
      -
      - ss_cold, 70 C
      - model
-     - R6
+     - R9
 
-Sections below that name R1 or R2 describe the netlists of those runs, before the default overlap, the measured dummy ends, the guards and the faster read buffer. Their figures are kept as records of those runs, and the rows above give the present design.
+Sections below that name R1 or R2 describe the netlists of those runs, before the default overlap, the measured dummy ends, the guards, the faster read buffer and the drawn buffers, bias and driver. Their figures are kept as records of those runs, and the rows above give the present design.
 
 The droop model
 ---------------
@@ -501,7 +540,7 @@ Here G3 is the conductance of stage 3 near zero bias, Gj that of the junctions o
 
 The guarded droop follows Vos and G3, so the rows that depend on them run 30 mismatch samples at ff_hot, where stage 3 conducts most. A run without mismatch has only the systematic offset, 0.02 mV to 0.09 mV at ff_hot, and reads many times too small. Over the 30 samples at ff_hot and 70 C the droop after 100 ms is about 15 uV per mV of offset at a stored 0.2 V, 6 uV at VDD-0.2 V and 2 uV at mid-range (gdroop, R3). At 0.2 V that makes G3 + Gj about 0.35 pS. VOUT - HOLD in these samples has a sigma of about 1.0 mV at 0.2 V and reaches 2.93 mV, about twice the 1.49 mV sigma of the offset_sigma row, so three sigma of that row would give about 68 uV after 100 ms and 0.67 mV after 1 s.
 
-Rows of our own for the guarded hold, from R6. Where the row names no seeds, worst is over the five corners without mismatch.
+Rows of our own for the guarded hold, from R9. Where the row names no seeds, worst is over the five corners without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -515,64 +554,64 @@ Rows of our own for the guarded hold, from R6. Where the row names no seeds, wor
      - run
    * - guarded droop after 100 ms over stored 0.2 V, mid and VDD-0.2 V by hold-phase input at both ends (guard_droop)
      - at most 0.1 mV
-     - 4.07 uV
-     - ff_hot, 70 C
+     - 16.1 uV
+     - fs, 70 C
      - layout
-     - R6
+     - R9
    * - guard_droop over 30 samples at ff_hot (guard_droop_mismatch)
      - at most 0.1 mV
-     - 39.6 uV
-     - ff_hot, 70 C, sample 30
+     - 36.8 uV
+     - ff_hot, 70 C
      - layout
-     - R6
+     - R9
    * - guarded droop after 1 s at the two points of the largest floor, 30 samples (guard_droop_1s)
      - at most 1 mV
-     - 0.369 mV
-     - ff_hot, 70 C, sample 30
+     - 0.324 mV
+     - ff_hot, 70 C
      - layout
-     - R6
+     - R9
    * - the same at 37 C (guard_droop_1s_37c, stretch)
      - at most 0.2 mV
-     - 0.175 mV
-     - ff_hot, 37 C, sample 30
+     - 0.143 mV
+     - ff_hot, 37 C
      - layout
-     - R6
+     - R9
    * - TG over guarded droop at each stored level, smallest level (guard_ratio_level)
      - at least 10
-     - 567
-     - ff_hot, 70 C
+     - 68.9
+     - ss_cold, 70 C
      - layout
-     - R6
+     - R9
    * - guard_ratio_level over 30 samples at ff_hot (guard_ratio_level_mismatch)
      - at least 10
-     - 52.3
-     - ff_hot, 70 C, sample 16
-     - layout
-     - R6
-   * - step on HOLD when GUARD rises or falls after a passive hold of 150 ms (guard_toggle)
-     - at most 50 uV
-     - 37.2 uV
+     - 28.6
      - ff_hot, 70 C
      - layout
-     - R6
+     - R9
+   * - step on HOLD when GUARD rises or falls after a passive hold of 150 ms (guard_toggle)
+     - at most 50 uV
+     - 36.5 uV
+     - ff_hot, 70 C
+     - layout
+     - R9
    * - written level against read level with GUARD high (function_guard)
      - at most 5 mV
-     - 0.363 mV
+     - 0.359 mV
      - fs
      - layout
-     - R6
+     - R9
    * - largest abs(N2 - VOUT) while tracking full-range steps, GUARD high (vout_drop_guard)
      - at most 300 mV
-     - 284 mV
-     - ss_cold
+     - 256 mV
+     - fs
      - layout
-     - R6
+     - R9
    * - read-buffer phase margin with the guards closed (rbuf_guard_pm)
      - at least 45 deg
-     - 45.3 deg
+     - 51.1 deg
      - ff_hot
      - layout
-     - R6
+     - R9
 
 Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
 
@@ -580,7 +619,7 @@ The final guard layout, with longer guard PMOS, changes these figures little exc
 
 The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. In R5 it gives 70.1 uV after 100 ms and 702 uV after 1 s at 70 C, and 32.9 uV and 329 uV at 37 C. The slope of the transistors in R3 gives 68 uV after 100 ms at 70 C for the same offset, and gdroop1s in R3 gives 0.205 mV after 1 s at 37 C for 2.87 mV, which scales to 0.32 mV at 4.47 mV.
 
-In R6, with the faster read buffer, the offset sigma at tt is 1.25 mV. The model bench still takes three sigma as 4.47 mV, three times the sigma of R1, and gives 70.2 uV after 100 ms and 702 uV after 1 s at ff_hot and 70 C. Three times the present sigma, 3.75 mV, scales these linearly to about 59 uV and 0.59 mV. Over the 30 samples at ff_hot the transistors give 39.6 uV after 100 ms and 0.369 mV after 1 s at 70 C, and 0.175 mV after 1 s at 37 C.
+In R9 the model bench takes three sigma as 3.75 mV, three times the offset sigma of R6, and gives 57.7 uV after 100 ms and 578 uV after 1 s at ff_hot and 70 C. Over the 30 samples at ff_hot the transistors give 36.8 uV after 100 ms and 0.324 mV after 1 s at 70 C, and 0.143 mV after 1 s at 37 C. Without mismatch the guarded droop after 100 ms is largest at fs in R9 (16.1 uV), against 4.08 uV at ff_hot in R8, where the buffers came from their schematics.
 
 The guarded droop grows as t and the passive one faster, so the guard pays after some hold time. ``make guard-record`` writes passive and guarded droop side by side at 0.1 s, 0.3 s, 1 s and 3 s at ff_hot, 37 C and 70 C, stored 0.2 V and VDD-0.2 V, for the two samples of largest offset of either sign, into doc/records/guard_hold.txt, with the hold time where the guard starts to pay. Its run at commit beb569a, on the final guard layout of R5, finds that the guard pays at or before 0.1 s at 70 C at both levels in both samples, and from about 0.33 s at 37 C. The latest case is a stored 0.2 V in the sample of positive offset (2.87 mV at 37 C), where the passive droop after 0.1 s is only 9.5 uV against 20.1 uV guarded. After 3 s at 70 C the guarded droop is at most 1.29 mV, against 9.3 mV to 227 mV passive. In R5 the model's curves cross near 17 ms at ff_hot and 70 C, with three sigma of offset.
 
@@ -642,7 +681,7 @@ Areas are bounding boxes, and the wiring is the capacitance that signoff's pex r
    * - washold, the whole IP
      - 247.3 um x 268.2 um
      - 66,314 um2
-     - {ip_wiring} fF
+     - 2346 fF
      - 100 %
    * - drv
      - 183.5 um x 88.1 um
@@ -717,16 +756,16 @@ Limits of the simulation
 Open rows
 ---------
 
-In R6 signoff judges every row of sw3 and tgref met, with SIGNOFF PASS for each. washold ends SIGNOFF FAIL there on pedestal and settle at sf alone, whose runs stopped on "timestep too small" at PG. Both benches now run with a tighter charge tolerance, and R7 gives 0.353 mV and 22.95 us at sf. A whole run of d0b1601 with that change measured settle at sf, but the pedestal bench stopped at sf again, 265 us in, on PG. Four items stand in signoff/pending, each with its reason:
+In R9 every configuration ends SIGNOFF PASS. Three items stand in signoff/pending, each with its reason:
 
-- pedestal at sf has no value, because its run stops on PG about 70 ns after a hold edge. A lone signoff sim at sf ran through and read 0.353 mV (R7), and the other corners read 0.295 mV to 0.446 mV. The device on PG that stalls the step control is not yet found.
+- The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. No drawn cell, the whole top included, has an LU.b or wide-line spacing violation in R9.
+- tg_ratio_level, a stretch row of our own, misses at 4.29 (ff_hot) to 8.15 (ss_cold) in R9 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made on the passive hold, and the guarded hold reaches 68.9.
+- droop_1s_37c, a stretch row of the specification, misses at 2054 uV at ff_hot and 37 C on the kit's default overlap, where stage 1's GIDL pumps N1 at a stored 0.2 V. It read 28.5 uV in R1 only because the extraction then wrote pre_layout=0. In R9 every corner gave a value at 37 C, 21.3 uV to 50.5 uV away from ff_hot. The guarded hold gives 0.143 mV in the same case over 30 samples. This is the first attempt on the default overlap.
 
-- The rule rows are judged by tests/test_rules.py, because signoff voids a command bench that reads no netlist of its own and our rule script reads only the GDS. Neither drawn cell has an LU.b or wide-line spacing violation in R6.
-- tg_ratio_level, a stretch row of our own, misses at 4.30 (ff_hot) to 8.52 (ss_cold) in R6 at VDD-0.2 V, where the floor of washold is the N2 tub current through stage 3. The locked tg_ratio divides the worst droop of one circuit by the worst of the other and is met. One attempt has been made on the passive hold, and the guarded hold reaches 567.
-- droop_1s_37c, a stretch row of the specification, misses at 2106 uV at ff_hot and 37 C on the kit's default overlap, where stage 1's GIDL pumps N1 at a stored 0.2 V. It read 28.5 uV in R1 only because the extraction then wrote pre_layout=0. At fs and 37 C the operating point failed in R6, so that corner gave no value. The guarded hold gives 0.175 mV in the same case over 30 samples. This is the first attempt on the default overlap.
+The pedestal bench at sf, which stopped in R6 on the driver's stage 1 ramp, runs through since the ramp comes from the bias mirrors (design notes, Driver). vout_drop, which read 620 mV to 663 mV in R3 and 284 mV in R6, reads 256 mV (fs) in R9, the stage 1 skew 0.291 ns (sf) and the read buffer's margin with the guards closed 51.1 deg (ff_hot), after the drawn read buffer's output stacks were sized at a quarter of the output devices (design notes, Buffers). guard_droop_1s_37c is met at 0.143 mV.
 
-vout_drop, which read 620 mV to 663 mV in R3, is met in R6 at 284 mV after the read buffer was made faster and the stage 1 ramp slower (design notes, Buffers). The read buffer's margin with the guards closed is 45.3 deg at ff_hot and the stage 1 skew 0.981 ns, both close to their limits. guard_droop_1s_37c, which missed at 0.205 mV in R5, is met in R6 at 0.175 mV, because the faster read buffer has a smaller offset (sigma 1.25 mV against 1.49 mV).
+The acquisition goal of 15 us is not reached: settle reads 30.3 us at ss_cold in R9, and two recorded sizing attempts on the write buffer were not kept (design notes, Buffers). The goals of 1.0 mV for the offset sigma and 5 uVrms for the read noise were not attempted on the drawn read buffer, which reads an offset sigma of 1.25 mV and 7.01 uVrms at ff_hot.
 
-The model bench leaves rel_err out where no grid point droops by more than 10 uV, as at 37 C, so ``make error-map`` can run there again. It has not been rerun since R2.
+The model bench now takes three sigma of offset as 3 x 1.25 mV, from the offset_sigma row of R6, and gives 57.7 uV after 100 ms and 577 uV after 1 s at 70 C for the guarded hold. It leaves rel_err out where no grid point droops by more than 10 uV, as at 37 C, so ``make error-map`` can run there again. It has not been rerun since R2, nor has ``make guard-record`` since commit beb569a.
 
 The model predicts that two stages would beat three (see Stages from one to four). No two-stage switch has been drawn or simulated, so that prediction is unchecked.

@@ -39,64 +39,77 @@ The passive hold is rated up to 150 ms at 70 C. The guarded hold costs nothing i
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 11f89af with an empty HOME, 45 minutes on 8 cores. sw3 and tgref passed SIGNOFF PASS. washold ended SIGNOFF FAIL, because the acquisition and pedestal benches stopped at sf with "timestep too small" on the guard phase PG, so those two rows have no value at sf from that run. Both benches now run with a charge tolerance of 1e-16, as the function bench does. A whole run of d0b1601 with that change then measured acq at sf (22.95 us), but the pedestal bench stopped at sf again, 265 us in, so pedestal at sf stands in signoff/pending. Every other row of washold was met or, for a stretch row, printed. sw3 and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl) with the kit's default overlap (pre_layout=1) on every transistor and both ends of each shorted dummy as drawn, and the tub junctions of cells/sw3tubs.spice sit beside sw3. Every other block is simulated from its schematic with estimated wire loads. Leakage runs at gmin 1e-18 S. Worst is over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
+Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 0259340 with an empty HOME, in 31 minutes on 8 cores. Every configuration ended SIGNOFF PASS: washold, the drawn top washold_top, and each drawn block alone (sw3, tgref, wbuf, rbuf, bias, drv). Every block of washold (bias, drv, wbuf, sw3 and rbuf) and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl) with the kit's default overlap (pre_layout=1) on every transistor and both ends of each shorted dummy as drawn. In signoff/washold.toml the blocks are joined by the wiring estimates of cells/washold.spice, and the tub junctions of cells/sw3tubs.spice sit beside sw3. signoff/washold_top.toml simulates the drawn top, extracted whole, with the same tub junctions added by benches/with_tubs.py. Leakage runs at gmin 1e-18 S. Worst is over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
-| droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.263 mV | ff_hot, 70 C | met |
-| droop, 30 mismatch samples | at most 2 mV | 0.0876 mV | tt, 70 C | met |
-| TG reference droop over washold droop | at least 10 | 16.3 | ss_cold, 70 C | met |
-| pedestal on HOLD across the stored range | at most 2 mV | 0.446 mV | ff_hot (sf: no value, the run stops; 0.353 mV in a lone signoff sim) | open at sf, in signoff/pending |
-| pedestal, 30 mismatch samples | at most 2 mV | 0.453 mV | tt | met |
-| acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 27.3 us | ss_cold (sf: 22.95 us, signoff sim after the repair) | met at four corners in the run |
-| read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.25 mV | tt, 0.2 V | met |
-| supply current | at most 10 uA | 8.42 uA | tt | met |
-| function, written level against read level | at most 5 mV | 0.364 mV | fs (0.354 mV at tt) | met |
-| write-buffer phase margin | at least 45 deg | 58.4 deg | ff_hot | met |
-| read-buffer phase margin | at least 45 deg | 48.7 deg | ff_hot | met |
-| bias start-up after the supply ramp | at most 100 us | 21.3 us | ss_cold, 1 us ramp | met |
-| model against transistors, 100 ms droop at k = 3 and k = 1 | at most 1 | 0.199 | ff_hot, 70 C | met |
-| droop after 1 s (stretch) | at most 200 uV | 2106 uV | ff_hot, 37 C (fs gave no value, its operating point failed) | missed |
-| read-path noise 0.5 Hz to 1 kHz, .noise estimate (stretch) | at most 30 uVrms | 6.85 uVrms | ff_hot | met |
+| droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.271 mV | ff_hot, 70 C | met |
+| droop, 30 mismatch samples | at most 2 mV | 0.0953 mV | tt, 70 C | met |
+| TG reference droop over washold droop | at least 10 | 15.1 | fs, 70 C | met |
+| pedestal on HOLD across the stored range | at most 2 mV | 0.442 mV | ff_hot | met |
+| pedestal, 30 mismatch samples | at most 2 mV | 0.452 mV | tt | met |
+| acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 30.3 us | ss_cold | met |
+| read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.25 mV | tt, VDD-0.2 V | met |
+| supply current | at most 10 uA | 8.77 uA | tt | met |
+| function, written level against read level | at most 5 mV | 0.360 mV | fs | met |
+| write-buffer phase margin | at least 45 deg | 53.8 deg | ff_hot | met |
+| read-buffer phase margin | at least 45 deg | 53.5 deg | ff_hot | met |
+| bias start-up after the supply ramp | at most 100 us | 22.1 us | ss_cold, 1 us ramp | met |
+| model against transistors, 100 ms droop at k = 3 and k = 1 | at most 1 | 0.383 | ff_hot, 70 C | met |
+| droop after 1 s (stretch) | at most 200 uV | 2054 uV | ff_hot, 37 C | missed |
+| read-path noise 0.5 Hz to 1 kHz, .noise estimate (stretch) | at most 30 uVrms | 7.01 uVrms | ff_hot | met |
 
 Rows of our own, in the same run:
 
-| figure | limit | worst | where |
-|---|---|---|---|
-| largest neighbour difference of the inner nodes while tracking | at most 300 mV | 194 mV | ff_hot |
-| largest neighbour difference of the inner nodes through the longest hold of 150 ms | at most 200 mV | 146 mV | ff_hot, 70 C |
-| largest abs(N2 - VOUT) while tracking, GUARD low and high | at most 300 mV | 284 mV | ss_cold |
-| delay between switch stages on the opening edge | at least 5 ns | 16.4 ns | ff_hot |
-| P to PB crossing skew on the opening edges | at most 1 ns | 0.981 ns | ff_hot |
-| gap between the guard phase and the switch chain | at least 5 ns | 15.3 ns | ff_hot |
-| final unit current of the bias, both ramps | 150 nA to 450 nA | 205 nA to 327 nA | ss_cold, ff_hot |
-| error after a track pulse of 30 us, full-range step | at most 5 mV | 0.352 mV | fs |
-| model's k = 3 relative error at every grid point above 10 uV | at most 0.25 | 0.125 | ss_cold, 70 C |
-| TG over washold droop at each stored level, smallest level (stretch) | at least 10 | 4.30 | ff_hot, 70 C, missed |
-| sw3 alone: HOLD settles within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml) | at most 20 us | 6.39 us | ss_cold |
-| tgref alone: largest on-resistance over the stored range (signoff/tgref.toml) | at most 750 kOhm | 440 kOhm | ss_cold |
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| largest neighbour difference of the inner nodes while tracking | at most 300 mV | 192 mV | ff_hot | met |
+| largest neighbour difference of the inner nodes through the longest hold of 150 ms | at most 200 mV | 147 mV | ff_hot, 70 C | met |
+| largest abs(N2 - VOUT) while tracking, GUARD low | at most 300 mV | 256 mV | fs | met |
+| delay between switch stages on the opening edge | at least 5 ns | 18.7 ns | ff_hot | met |
+| P to PB crossing skew on the opening edges | at most 1 ns | 0.291 ns | sf | met |
+| gap between the guard phase and the switch chain | at least 5 ns | 19.2 ns | ff_hot | met |
+| final unit current of the bias, both ramps | 150 nA to 450 nA | 205 nA | ss_cold, 1 us ramp | met |
+| error after a track pulse of 30 us, full-range step | at most 5 mV | 0.351 mV | fs | met |
+| model's k = 3 relative error at every grid point above 10 uV | at most 0.25 | 0.152 | fs, 70 C | met |
+| TG over washold droop at each stored level, smallest level (stretch) | at least 10 | 4.29 | ff_hot, 70 C | missed |
 
 Guarded hold, rows of our own in the same run:
 
-| figure | limit | worst | where |
-|---|---|---|---|
-| guarded droop after 100 ms over the grid | at most 0.1 mV | 4.07 uV | ff_hot, 70 C |
-| the same, 30 mismatch samples | at most 0.1 mV | 39.6 uV | ff_hot, 70 C |
-| guarded droop after 1 s, 30 mismatch samples | at most 1 mV | 0.369 mV | ff_hot, 70 C |
-| guarded droop after 1 s at 37 C, 30 mismatch samples (stretch) | at most 0.2 mV | 0.175 mV | ff_hot, 37 C |
-| TG over guarded droop level by level | at least 10 | 567 | ff_hot, 70 C |
-| the same, 30 mismatch samples | at least 10 | 52.3 | ff_hot, 70 C |
-| HOLD step when GUARD toggles in hold after a passive hold of 150 ms | at most 50 uV | 37.2 uV | ff_hot, 70 C |
-| function with GUARD high | at most 5 mV | 0.363 mV | fs |
-| read-buffer phase margin with the guards closed | at least 45 deg | 45.3 deg | ff_hot |
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| guarded droop after 100 ms over the grid | at most 0.1 mV | 16.1 uV | fs, 70 C | met |
+| the same, 30 mismatch samples | at most 0.1 mV | 36.8 uV | ff_hot, 70 C | met |
+| guarded droop after 1 s, 30 mismatch samples | at most 1 mV | 0.324 mV | ff_hot, 70 C | met |
+| guarded droop after 1 s at 37 C, 30 mismatch samples (stretch) | at most 0.2 mV | 0.143 mV | ff_hot, 37 C | met |
+| TG over guarded droop level by level | at least 10 | 68.9 | ss_cold, 70 C | met |
+| the same, 30 mismatch samples | at least 10 | 28.6 | ff_hot, 70 C | met |
+| HOLD step when GUARD toggles in hold after a passive hold of 150 ms | at most 50 uV | 36.5 uV | ff_hot, 70 C | met |
+| function with GUARD high | at most 5 mV | 0.359 mV | fs | met |
+| largest abs(N2 - VOUT) while tracking, GUARD high | at most 300 mV | 256 mV | fs | met |
+| read-buffer phase margin with the guards closed | at least 45 deg | 51.1 deg | ff_hot | met |
+
+Each drawn block alone, in its own configuration, and the drawn top, in the same run:
+
+| figure | limit | worst | where | status |
+|---|---|---|---|---|
+| sw3 alone: HOLD settles within 0.5 mV of a 2 V step through the closed chain (signoff/sw3.toml) | at most 20 us | 6.39 us | ss_cold | met |
+| tgref alone: largest on-resistance over the stored range (signoff/tgref.toml) | at most 750 kOhm | 440 kOhm | ss_cold | met |
+| wbuf alone: HOLD within 0.5 mV of a 2 V step through 10 kOhm and the closed sw3 (signoff/wbuf.toml) | at most 25 us | 18.5 us | ss_cold | met |
+| rbuf alone: loop phase margin into 5 pF (signoff/rbuf.toml) | at least 45 deg | 53.6 deg | ff_hot | met |
+| bias alone: final unit current at both ramps (signoff/bias.toml) | 150 nA to 450 nA | 205 nA | ss_cold, 1 us ramp | met |
+| drv alone: P to PB crossing skew with lumped gate loads (signoff/drv.toml) | at most 1 ns | 0.123 ns | ff_hot | met |
+| washold_top: function bench on the whole extracted IP (signoff/washold_top.toml) | at most 5 mV | 0.489 mV | tt | met |
 
 The guarded rows that follow the read buffer's offset run their samples at ff_hot, where stage 3 conducts most. A corner run without mismatch has only the systematic offset and reads many times too small, which the guard_droop row shows. With an offset sigma of 1.25 mV and 0.35 pS across stage 3 and the HOLD junctions at a stored 0.2 V (gdroop over 30 samples at ff_hot and 70 C on the first guard layout), three sigma gives about 56 uV after 100 ms and 0.56 mV after 1 s.
 
-The locked ratio divides the worst droop of the TG (at a stored 0.2 V) by the worst of washold (at VDD-0.2 V). Level by level the advantage is smaller, 4.30 (ff_hot) to 8.52 (ss_cold) after 100 ms, because the floor of washold near the top of the range is the N2 tub current carried through stage 3, which grows as t^2 while the TG droops as t. We claim the tenfold improvement only as the locked row defines it. In the guarded hold the level-by-level ratio is 567 or more at every corner.
+The locked ratio divides the worst droop of the TG (at a stored 0.2 V) by the worst of washold (at VDD-0.2 V). Level by level the advantage is smaller, 4.29 to 8.15 after 100 ms over the corners, because the floor of washold near the top of the range is the N2 tub current carried through stage 3, which grows as t^2 while the TG droops as t. We claim the tenfold improvement only as the locked row defines it. In the guarded hold the level-by-level ratio is 68.9 or more at every corner.
 
-The 1 s row at 37 C was met only while the extraction wrote pre_layout=0, which cut the GIDL of every HV PMOS about three times. On the kit's default overlap, stage 1's GIDL pumps N1 at a stored 0.2 V and the passive droop after 1 s at ff_hot and 37 C is 2106 uV. The guarded hold holds that case to 0.175 mV. The longest passive hold stays 150 ms at 70 C, where inner_hold reads 146 mV at ff_hot. sw3 and tgref pass DRC with no error and match LVS in their own configurations, and our own LU.b and wide-line spacing script finds no violation on either (tests/test_rules.py). Pictures of both layouts, generated by `make plots`, are in doc/plots.
+The 1 s row at 37 C was met only while the extraction wrote pre_layout=0, which cut the GIDL of every HV PMOS about three times. On the kit's default overlap, stage 1's GIDL pumps N1 at a stored 0.2 V and the passive droop after 1 s at ff_hot and 37 C is 2054 uV. The guarded hold holds that case to 0.143 mV over 30 samples. The longest passive hold stays 150 ms at 70 C, where inner_hold reads 147 mV at ff_hot.
 
-The droop model (model/washold_model.py) integrates the switch in hold as a ladder of nodes, on current and capacitance tables that its command bench measures at each corner from the same netlists. In the same run model_agreement is 0.096 to 0.199 and our own relative row 0.058 to 0.125. The model also solves the guarded hold with N1 and N2 held at HOLD plus the offset. doc/datasheet.rst gives the model's figures, the error map after 1 s and the plots.
+The droop model (model/washold_model.py) integrates the switch in hold as a ladder of nodes, on current and capacitance tables that its command bench measures at each corner from the same netlists. In the same run model_agreement is 0.152 to 0.383 and our own relative row 0.0958 to 0.152. The model also solves the guarded hold with N1 and N2 held at HOLD plus the offset. doc/datasheet.rst gives the model's figures, the error map after 1 s and the plots.
+
+Every block is drawn by a short Magic script in layout/, and layout/washold.tcl places the five blocks of washold and joins the top nets on fixed tracks inside a ring of VDD and VSS. The whole IP measures 247.3 um by 268.2 um (66,314 um2): the driver takes 24.4 %, the read buffer 17.8 %, the write buffer 15.4 %, the switch with its C0 and CH 5.9 % and the bias 4.1 %, and the top's tracks and ring the rest. CH alone takes 34 % of the switch. Each drawn cell passes DRC with no error and matches LVS in its own configuration, and our own LU.b and wide-line spacing script finds no violation on any of them (tests/test_rules.py). The pieces of the buffers' matched devices share their centroids within 0.1 um (tests/test_buffer_layout.py). Pictures of every layout, generated by `make plots`, are in doc/plots. The droop of the whole extracted IP at ff_hot and 70 C, stored and hold-phase input at 0.2 V, is 0.289 mV after 100 ms (`make top-droop`, doc/records/top_droop.txt, on the netlists of the run above), against 0.271 mV for the blocks joined by wiring estimates at the same point in the droop bench. Most of the difference is a step while VOUT settles in the first 23 us after the hold edge, which the top's extra loads on NB, VOUT and the guard phases lengthen (design notes, Layout).
 
 The open items, with their reasons, are listed in signoff/pending.
 
