@@ -107,7 +107,7 @@ Every figure in this datasheet names the run that made it, from this table.
      - One whole run of ``bash .ci/run`` on a clean clone of commit d5293c5, with an empty HOME, in 30.4 minutes on 8 cores while other simulations shared them. Stage 1's ramp comes from the bias mirrors. sw3 and tgref are simulated from their layouts and every other block from its schematic. Verdict SIGNOFF PASS for washold (32 of 32 items, faults 3 of 3), sw3 and tgref.
      - 07:59 to 08:30 UTC, 25 December 2026
    * - R9
-     - One whole run of ``bash .ci/run`` on a clean clone of commit 0259340, with an empty HOME, in 30.9 minutes on 8 cores. Every block of washold and tgref is simulated from its drawn layout, extracted with the kit's default overlap on every device, both ends of each shorted dummy as drawn, the parallel pieces of each device merged and the resistor bodies moved onto their ends. washold.toml joins the blocks with the wiring estimates of cells/washold.spice and puts the tub junctions of sw3tubs beside sw3. washold_top.toml simulates the extracted top with the same tub junctions. Verdict SIGNOFF PASS for every configuration: washold (32 of 32 items, faults 3 of 3), washold_top, sw3, tgref, wbuf, rbuf, bias and drv.
+     - One whole run of ``bash .ci/run`` on a clean clone of commit 0259340, with an empty HOME, in 30.9 minutes on 8 cores. Every block of washold and tgref is simulated from its drawn layout, extracted with the kit's default overlap on every device, both ends of each shorted dummy as drawn, the parallel pieces of each device merged and the resistor bodies moved onto their ends. washold.toml joins the blocks with the wiring estimates of cells/washold.spice and puts the tub junctions of sw3tubs beside sw3. washold_top.toml simulates the extracted top with the same tub junctions. Verdict SIGNOFF PASS for every configuration: washold (32 of 32 items, faults 3 of 3), washold_top, sw3, tgref, wbuf, rbuf, bias and drv. A whole run of 50989b6, which changes only the documents and the reasons in signoff/pending, gave the same verdicts in 26.8 minutes on idle cores.
      - 10:37 to 11:08 UTC, 25 December 2026
    * - R10
      - ``make top-droop``, which runs ``signoff sim signoff/washold_top.toml droop --corner ff_hot --samples 0`` on the extracted top of commit 0e5edb7, the netlists of R9 (the commit after it changes only the guarded decks and the documents). The record is doc/records/top_droop.txt.

@@ -39,7 +39,7 @@ The passive hold is rated up to 150 ms at 70 C. The guarded hold costs nothing i
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 0259340 with an empty HOME, in 31 minutes on 8 cores. Every configuration ended SIGNOFF PASS: washold, the drawn top washold_top, and each drawn block alone (sw3, tgref, wbuf, rbuf, bias, drv). Every block of washold (bias, drv, wbuf, sw3 and rbuf) and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl) with the kit's default overlap (pre_layout=1) on every transistor and both ends of each shorted dummy as drawn. In signoff/washold.toml the blocks are joined by the wiring estimates of cells/washold.spice, and the tub junctions of cells/sw3tubs.spice sit beside sw3. signoff/washold_top.toml simulates the drawn top, extracted whole, with the same tub junctions added by benches/with_tubs.py. Leakage runs at gmin 1e-18 S. Worst is over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
+Every figure below comes from one whole run of .ci/run (`make test`) on a clean clone of commit 0259340 with an empty HOME, in 31 minutes on 8 cores, while short runs of our own shared the cores at its end. The next run, on 50989b6, which changes only these documents and signoff/pending, took 26.8 minutes on idle cores with the same verdicts. Every configuration ended SIGNOFF PASS: washold, the drawn top washold_top, and each drawn block alone (sw3, tgref, wbuf, rbuf, bias, drv). Every block of washold (bias, drv, wbuf, sw3 and rbuf) and the TG reference tgref are simulated from their drawn layouts, extracted by Magic for capacitance only (layout/extract.tcl) with the kit's default overlap (pre_layout=1) on every transistor and both ends of each shorted dummy as drawn. In signoff/washold.toml the blocks are joined by the wiring estimates of cells/washold.spice, and the tub junctions of cells/sw3tubs.spice sit beside sw3. signoff/washold_top.toml simulates the drawn top, extracted whole, with the same tub junctions added by benches/with_tubs.py. Leakage runs at gmin 1e-18 S. Worst is over the five corners (tt, ss_cold, ff_hot, sf, fs), or over 30 fixed-seed mismatch samples where the row says so. The droop rows run at 70 C at every corner, and the 1 s row at 37 C.
 
 | figure | limit | worst | where | status |
 |---|---|---|---|---|
