@@ -33,7 +33,7 @@ Ports
      - signal to be sampled, from a source of up to 10 kOhm
    * - SAMPLE
      - input
-     - CMOS levels. High tracks and low holds. A track pulse must last at least 30 us.
+     - CMOS levels. High tracks and low holds. A track pulse must last at least 50 us.
    * - GUARD
      - input
      - CMOS levels. Low holds passively, the mode that every figure of this datasheet describes. High joins N2 and N1 to VOUT through the guard switches during hold. A change while tracking takes effect at the next hold.
@@ -67,8 +67,8 @@ Operating conditions
      - up to 5 pF
      - The read buffer's phase margin is judged with 5 pF on its output.
    * - track time
-     - at least 30 us
-     - Stage 1 closes on a ramp of about 18 us, and the function bench writes a full-range step with a 30 us pulse (track_min). A shorter pulse closes stages 3 and 2 alone, so HOLD shares charge with N1 and N2 and the new input is lost.
+     - at least 50 us
+     - 50 us is the specification's acquisition time. Stage 1 closes on a ramp of about 18 us. A 30 us pulse writes a full-range step, which is all that the track_min row judges, but fails steps that end inside the range at ss_cold. A shorter pulse closes stages 3 and 2 alone, so HOLD shares charge with N1 and N2 and the new input is lost.
    * - hold time
      - up to 150 ms at 70 C
      - At ff_hot stage 1 pumps N1 up at a stored 0.2 V while the N2 tub pulls N2 down, and the two part by 200 mV after about 200 ms (a 400 ms droop deck on the schematic). That is our own limit on the inner nodes, which keeps every tub junction off.
@@ -148,13 +148,13 @@ Rows of the specification:
      - fs, 70 C
      - layout
      - R9
-   * - step on HOLD across the stored range (pedestal)
+   * - step on HOLD across the stored range (pedestal). Blocks joined by wiring estimates; the drawn top, whose wiring couples HOLD to the phase lines, reads higher.
      - at most 2 mV
      - 0.442 mV
      - ff_hot
      - layout
      - R9
-   * - pedestal, 30 mismatch samples (pedestal_mismatch)
+   * - pedestal, 30 mismatch samples (pedestal_mismatch). Blocks joined by wiring estimates; the drawn top, whose wiring couples HOLD to the phase lines, reads higher.
      - at most 2 mV
      - 0.452 mV
      - tt
@@ -281,7 +281,7 @@ Rows of our own:
      - ss_cold, 1 us ramp
      - layout
      - R9
-   * - error after a 30 us track pulse, full-range step (track_min)
+   * - error after a 30 us track pulse, full-range step only (track_min)
      - at most 5 mV
      - 0.351 mV
      - fs
@@ -588,7 +588,7 @@ Rows of our own for the guarded hold, from R9. Where the row names no seeds, wor
      - ff_hot, 70 C
      - layout
      - R9
-   * - step on HOLD when GUARD rises or falls after a passive hold of 150 ms (guard_toggle)
+   * - step on HOLD when GUARD rises or falls after a passive hold of 150 ms (guard_toggle). Blocks joined by wiring estimates; on the drawn top the falling edge also moves HOLD, through the coupling of PGB, and the step is larger.
      - at most 50 uV
      - 36.5 uV
      - ff_hot, 70 C
@@ -613,9 +613,9 @@ Rows of our own for the guarded hold, from R9. Where the row names no seeds, wor
      - layout
      - R9
 
-Every toggle step is set by the rising edge, 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. The falling edge moves HOLD by 0.36 uV at most. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
+The rising edge of GUARD moves HOLD by 15.5 uV to 18.1 uV at a stored 0.2 V and 22.9 uV to 26.9 uV at VDD-0.2 V, after N2 has fallen 37 mV to 48 mV below VOUT in the passive hold. vout_drop reads 620 mV (ss_cold) to 663 mV in either mode, on the falling full-range steps (see Open rows). With GUARD high the function error is within 1 uV of the passive mode at every corner.
 
-The final guard layout, with longer guard PMOS, changes these figures little except the toggle step (R5, ff_hot unless named). guard_droop reads 1.21 uV and guard_ratio_level 927. guard_droop_1s reads 0.431 mV and guard_droop_1s_37c 0.206 mV over the 30 samples, again at sample 30. guard_toggle reads 27.7 uV (ss_cold) to 37.2 uV (ff_hot), where N2 ends 51.8 mV below VOUT at VDD-0.2 V, and the falling edge moves HOLD by up to 1.3 uV. function_guard reads 0.297 mV, vout_drop 663 mV and rbuf_guard_pm 57.2 deg. The mismatch runs of gdroop and the other corners of gdroop, func and stability were not repeated on this layout.
+The final guard layout, with longer guard PMOS, changes these figures little except the toggle step (R5, ff_hot unless named). guard_droop reads 1.21 uV and guard_ratio_level 927. guard_droop_1s reads 0.431 mV and guard_droop_1s_37c 0.206 mV over the 30 samples, again at sample 30. guard_toggle reads 27.7 uV (ss_cold) to 37.2 uV (ff_hot), where N2 ends 51.8 mV below VOUT at VDD-0.2 V. function_guard reads 0.297 mV, vout_drop 663 mV and rbuf_guard_pm 57.2 deg. The mismatch runs of gdroop and the other corners of gdroop, func and stability were not repeated on this layout.
 
 The model holds N1 and N2 at HOLD + Vos and integrates HOLD on stage 3's table at a difference of Vos, with the read buffer's input current. That table holds the stage 3 channels and every junction on HOLD in the N2 tub. HOLD's capacitance leaves out its couplings to N1 and N2, which move with it. The model bench prints the worst guarded droop over the stored range at three sigma of offset, 4.47 mV of either sign, as guard_100ms_uv and guard_1s_uv, with no row. In R5 it gives 70.1 uV after 100 ms and 702 uV after 1 s at 70 C, and 32.9 uV and 329 uV at 37 C. The slope of the transistors in R3 gives 68 uV after 100 ms at 70 C for the same offset, and gdroop1s in R3 gives 0.205 mV after 1 s at 37 C for 2.87 mV, which scales to 0.32 mV at 4.47 mV.
 
@@ -630,7 +630,7 @@ The guarded droop grows as t and the passive one faster, so the guard pays after
 Pedestal
 --------
 
-The opening edge leaves charge on each node, and the step it makes on HOLD is the pedestal. The pedestal bench writes 0.2 V, 25 %, 50 % and 75 % of the stored range and VDD-0.2 V, and measures the step on HOLD 5 us after each hold edge. The worst is 0.438 mV at ff_hot in R1, and 0.468 mV over 30 mismatch samples at tt. The model divides the charge that stage 3 leaves on HOLD by HOLD's total capacitance with the read buffer's input. It estimates 0.309 mV at ff_hot in R1, 30 % below the bench. ff_hot is the only corner where the two share a temperature (70 C), because the model's tables are at 70 C and the pedestal bench runs at each corner's own temperature.
+The opening edge leaves charge on each node, and the step it makes on HOLD is the pedestal. The pedestal bench writes 0.2 V, 25 %, 50 % and 75 % of the stored range and VDD-0.2 V, and measures the step on HOLD 5 us after each hold edge. The worst is 0.438 mV at ff_hot in R1, and 0.468 mV over 30 mismatch samples at tt. Both come from the blocks joined by wiring estimates. The drawn top, whose wiring couples HOLD to the phase lines, reads higher. The model divides the charge that stage 3 leaves on HOLD by HOLD's total capacitance with the read buffer's input. It estimates 0.309 mV at ff_hot in R1, 30 % below the bench. ff_hot is the only corner where the two share a temperature (70 C), because the model's tables are at 70 C and the pedestal bench runs at each corner's own temperature.
 
 kT/C and read noise
 -------------------

@@ -15,7 +15,7 @@ Switch
 - **The write buffer's unbounded output current raised the inner drop.** With the slow stage 1 edge alone, the original class-AB write buffer still gave inner_drop_mv = 703 at tt. Six PB and six NB units in series with the output devices now bound the current at about 1.5 uA each way, of which 0.7 uA to 1.3 uA reaches the switch while the rest charges the compensation capacitors. Scaled replicas under the class-AB bias diodes keep the two control loops matched, because the limiters alone cut the idle current to about 0.5 uA. The drop is now 209 mV to 225 mV at every corner, at a cost of about 3.5 deg of write-buffer margin. Eight units gave 281 mV at ff_hot and were not kept.
 
 - **The inner nodes part by 200 mV after about 200 ms at 70 C.** In a 400 ms washold-only droop deck at ff_hot, stage 1 pumps N1 at a stored 0.2 V while the N2 tub pulls N2 down. They part by 201.7 mV at 200 ms with the drawn tubs, while N2 stays above 0.12 V. We rate the hold at 150 ms at 70 C, and the longhold bench gives 160.7 mV there at ff_hot. On the extracted switch with the kit's default overlap (longhold bench, ff_hot, 70 C, signoff sim, pre_layout=1) the gap is 157.3 mV at 150 ms. The same deck generated for longer holds gives 182.5 mV at 180 ms, 197.8 mV at 200 ms and 211.8 mV at 220 ms, so the 150 ms rating stands.
-- **A short track pulse writes part of the step.** Stages 3 and 2 close within 40 ns, but stage 1 takes about 7 us. A 2 us pulse in the func bench moved the output by 0.25 mV at ss_cold and by 139 mV of a 3.2 V step at ff_hot, where stage 1 begins to conduct early on its ramp. A full-range step needs at most 20.0 us (ss_cold), so the minimum track time is 30 us, which the func bench checks with a 30 us pulse.
+- **A short track pulse writes part of the step.** Stages 3 and 2 close within 40 ns, but stage 1 takes about 7 us. A 2 us pulse in the func bench moved the output by 0.25 mV at ss_cold and by 139 mV of a 3.2 V step at ff_hot, where stage 1 begins to conduct early on its ramp. A full-range step needs at most 20.0 us (ss_cold), which the func bench checks with a 30 us pulse. A 30 us pulse fails steps that end inside the range at ss_cold, so the minimum track time is 50 us, the specification's acquisition time.
 - **The TG ratio level by level stays under 10.** At VDD-0.2 V the TG droops only 3.1 (ff_hot) to 7.0 (ss_cold) times more than washold after 100 ms at 70 C, because the floor of washold there is the N2 tub current through stage 3. The ratio is above 16 at every corner at 10 ms. With both gates extracted (CI run of 017642f) the smallest ratio after 100 ms is 4.37 (ff_hot) to 9.06 (ss_cold). The stretch row tg_ratio_level is open after this one attempt.
 
 Driver

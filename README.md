@@ -24,7 +24,7 @@ Beyond the specification, GUARD selects a guarded hold. Two small guard switches
 |---|---|---|
 | VDD, VSS | supply | 3.0 V to 3.6 V |
 | VIN | input | signal to be sampled, from a source of up to 10 kOhm |
-| SAMPLE | input | high tracks, low holds; CMOS levels. A track pulse must last at least 30 us to write a full-range step to 5 mV, because stage 1 closes on a ramp of about 18 us. A shorter pulse closes stages 3 and 2 alone and loses the new input (a 2 us pulse moved the output by 0.19 mV at ss_cold and by 0.61 mV of a 3.2 V step at ff_hot, func bench, signoff sim on the extracted switch, GUARD low) |
+| SAMPLE | input | high tracks, low holds; CMOS levels. A track pulse must last at least 50 us, the specification's acquisition time. A 30 us pulse writes a full-range step (track_min) but fails steps that end inside the range at ss_cold. A shorter pulse closes stages 3 and 2 alone, so the new input is lost and the held level moves |
 | GUARD | input | low for the passive hold of the specification, which every locked row judges. High selects the guarded hold, in which the guard switches join N2 and N1 to VOUT during hold. CMOS levels. A change while tracking takes effect at the next hold |
 | VOUT | output | held voltage, drives up to 5 pF |
 
@@ -46,8 +46,8 @@ Every figure below comes from one whole run of .ci/run (`make test`) on a clean 
 | droop after 100 ms, worst over the stored and hold-phase grid | at most 2 mV | 0.271 mV | ff_hot, 70 C | met |
 | droop, 30 mismatch samples | at most 2 mV | 0.0953 mV | tt, 70 C | met |
 | TG reference droop over washold droop | at least 10 | 15.1 | fs, 70 C | met |
-| pedestal on HOLD across the stored range | at most 2 mV | 0.442 mV | ff_hot | met |
-| pedestal, 30 mismatch samples | at most 2 mV | 0.452 mV | tt | met |
+| pedestal on HOLD across the stored range (blocks joined by wiring estimates; the drawn top, whose wiring couples HOLD to the phase lines, reads higher) | at most 2 mV | 0.442 mV | ff_hot | met |
+| pedestal, 30 mismatch samples (blocks joined by wiring estimates; the drawn top, whose wiring couples HOLD to the phase lines, reads higher) | at most 2 mV | 0.452 mV | tt | met |
 | acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 30.3 us | ss_cold | met |
 | read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.25 mV | tt, VDD-0.2 V | met |
 | supply current | at most 10 uA | 8.77 uA | tt | met |
@@ -70,7 +70,7 @@ Rows of our own, in the same run:
 | P to PB crossing skew on the opening edges | at most 1 ns | 0.291 ns | sf | met |
 | gap between the guard phase and the switch chain | at least 5 ns | 19.2 ns | ff_hot | met |
 | final unit current of the bias, both ramps | 150 nA to 450 nA | 205 nA | ss_cold, 1 us ramp | met |
-| error after a track pulse of 30 us, full-range step | at most 5 mV | 0.351 mV | fs | met |
+| error after a track pulse of 30 us, full-range step only | at most 5 mV | 0.351 mV | fs | met |
 | model's k = 3 relative error at every grid point above 10 uV | at most 0.25 | 0.152 | fs, 70 C | met |
 | TG over washold droop at each stored level, smallest level (stretch) | at least 10 | 4.29 | ff_hot, 70 C | missed |
 
@@ -84,7 +84,7 @@ Guarded hold, rows of our own in the same run:
 | guarded droop after 1 s at 37 C, 30 mismatch samples (stretch) | at most 0.2 mV | 0.143 mV | ff_hot, 37 C | met |
 | TG over guarded droop level by level | at least 10 | 68.9 | ss_cold, 70 C | met |
 | the same, 30 mismatch samples | at least 10 | 28.6 | ff_hot, 70 C | met |
-| HOLD step when GUARD toggles in hold after a passive hold of 150 ms | at most 50 uV | 36.5 uV | ff_hot, 70 C | met |
+| HOLD step when GUARD toggles in hold after a passive hold of 150 ms (blocks joined by wiring estimates; on the drawn top the falling edge also moves HOLD, through the coupling of PGB, and the step is larger) | at most 50 uV | 36.5 uV | ff_hot, 70 C | met |
 | function with GUARD high | at most 5 mV | 0.359 mV | fs | met |
 | largest abs(N2 - VOUT) while tracking, GUARD high | at most 300 mV | 256 mV | fs | met |
 | read-buffer phase margin with the guards closed | at least 45 deg | 51.1 deg | ff_hot | met |
