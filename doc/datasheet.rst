@@ -154,7 +154,7 @@ Rows of the specification:
      - ff_hot
      - layout
      - R9
-   * - pedestal, 30 mismatch samples (pedestal_mismatch). Blocks joined by wiring estimates; the drawn top, whose wiring couples HOLD to the phase lines, reads higher.
+   * - pedestal, 30 mismatch samples (pedestal_mismatch). Blocks joined by wiring estimates, as the row above.
      - at most 2 mV
      - 0.452 mV
      - tt
@@ -630,7 +630,7 @@ The guarded droop grows as t and the passive one faster, so the guard pays after
 Pedestal
 --------
 
-The opening edge leaves charge on each node, and the step it makes on HOLD is the pedestal. The pedestal bench writes 0.2 V, 25 %, 50 % and 75 % of the stored range and VDD-0.2 V, and measures the step on HOLD 5 us after each hold edge. The worst is 0.438 mV at ff_hot in R1, and 0.468 mV over 30 mismatch samples at tt. Both come from the blocks joined by wiring estimates. The drawn top, whose wiring couples HOLD to the phase lines, reads higher. The model divides the charge that stage 3 leaves on HOLD by HOLD's total capacitance with the read buffer's input. It estimates 0.309 mV at ff_hot in R1, 30 % below the bench. ff_hot is the only corner where the two share a temperature (70 C), because the model's tables are at 70 C and the pedestal bench runs at each corner's own temperature.
+The opening edge leaves charge on each node, and the step it makes on HOLD is the pedestal. The pedestal bench writes 0.2 V, 25 %, 50 % and 75 % of the stored range and VDD-0.2 V, and measures the step on HOLD 5 us after each hold edge. The worst is 0.438 mV at ff_hot in R1, and 0.468 mV over 30 mismatch samples at tt. The model divides the charge that stage 3 leaves on HOLD by HOLD's total capacitance with the read buffer's input. It estimates 0.309 mV at ff_hot in R1, 30 % below the bench. ff_hot is the only corner where the two share a temperature (70 C), because the model's tables are at 70 C and the pedestal bench runs at each corner's own temperature.
 
 kT/C and read noise
 -------------------

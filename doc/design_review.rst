@@ -82,7 +82,7 @@ The first cut was read by one reviewer who had no part in it, with the specifica
    * - RV-3
      - A SAMPLE pulse of 1 us to 2 us closes stages 3 and 2 while the slow ramp has not closed stage 1, so HOLD shares charge with N1 and N2 and the new input is lost.
      - medium
-     - A minimum track time in the ports table, and a short-pulse case in the function bench. The minimum is 50 us, the acquisition time, because a 30 us pulse writes full-range steps but fails steps ending inside the range at ss_cold.
+     - A minimum track time in the ports table, and a short-pulse case in the function bench
      - func.track_min_us, func.short_moved_mv; own row track_min
    * - RV-4
      - inner_hold was judged at 100 ms only. At ff_hot N1 and N2 part by 200 mV after about 0.2 s.

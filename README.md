@@ -47,7 +47,7 @@ Every figure below comes from one whole run of .ci/run (`make test`) on a clean 
 | droop, 30 mismatch samples | at most 2 mV | 0.0953 mV | tt, 70 C | met |
 | TG reference droop over washold droop | at least 10 | 15.1 | fs, 70 C | met |
 | pedestal on HOLD across the stored range (blocks joined by wiring estimates; the drawn top, whose wiring couples HOLD to the phase lines, reads higher) | at most 2 mV | 0.442 mV | ff_hot | met |
-| pedestal, 30 mismatch samples (blocks joined by wiring estimates; the drawn top, whose wiring couples HOLD to the phase lines, reads higher) | at most 2 mV | 0.452 mV | tt | met |
+| pedestal, 30 mismatch samples (blocks joined by wiring estimates, as the row above) | at most 2 mV | 0.452 mV | tt | met |
 | acquisition of a 2 V step from 10 kOhm to 0.5 mV | at most 50 us | 30.3 us | ss_cold | met |
 | read-buffer offset sigma, no trim, 30 samples | at most 3 mV | 1.25 mV | tt, VDD-0.2 V | met |
 | supply current | at most 10 uA | 8.77 uA | tt | met |
